@@ -15,15 +15,21 @@ CELLS := tap_1 fill_1 fill_2 fill_4 fill_8 decap_4 decap_8 conb_1 \
          inv_1 inv_2 inv_4 inv_8 inv_12 inv_16 buf_1 buf_2 buf_4 buf_8 buf_16 \
          clkinv_2 clkinv_4 clkinv_8 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 clkbuf_16
 NAMES := $(addprefix $(LIB)__,$(CELLS))
+# storage cells (issue 6): signed off like the row cells, functional test on
+# the extraction instead of the combinational one; not yet characterized
+FLOPS  := msdff_1
+FNAMES := $(addprefix $(LIB)__,$(FLOPS))
+# "dice_tspc_1" -> "dice_tspc 1": function and drive for us::cell
+fd = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(1)) $(lastword $(subst _, ,$(1)))
 STAMP  = $(B)/cells/$(1)/.done
 
-.PHONY: all test update clean check-env
+.PHONY: all test update clean check-env charlib
 # a check that fails leaves no result file behind, so the next run repeats it
 .DELETE_ON_ERROR:
 # cells whose Verilog carries a specify block with delays measured at tt
 ARCS  := $(filter $(LIB)__inv_% $(LIB)__buf_% $(LIB)__clkinv_% $(LIB)__clkbuf_%,$(NAMES))
-all: check-env $(foreach n,$(NAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS),$(B)/cells/$(n)/.specify) \
-     $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES),$(B)/png/$(n).png) \
+all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS),$(B)/cells/$(n)/.specify) \
+     $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES) $(FNAMES),$(B)/png/$(n).png) \
      $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib
 
 check-env:
@@ -33,7 +39,7 @@ check-env:
 # one Magic run paints, saves, writes GDS, extracts and writes LEF/Verilog
 $(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl
 	@mkdir -p $(dir $@)
-	US_CELL="$(subst _, ,$*)" US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$(dir $@)build.log 2>&1 || { tail -5 $(dir $@)build.log; exit 1; }
+	US_CELL="$(call fd,$*)" US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$(dir $@)build.log 2>&1 || { tail -5 $(dir $@)build.log; exit 1; }
 	@touch $@
 
 # the specify block needs the extracted cell simulated at tt first
@@ -69,7 +75,7 @@ $(B)/cells/$(LIB)__$(1)/sch.spice: cells/$(1)/$(LIB)__$(1).sch
 	  -o $$(dir $$@) -N sch.spice $(ROOT)/$$< >xschem.log 2>&1
 	@test -s $$@
 endef
-$(foreach c,$(CELLS),$(eval $(call SCH_RULE,$(c))))
+$(foreach c,$(CELLS) $(FLOPS),$(eval $(call SCH_RULE,$(c))))
 
 $(B)/lef/$(LIB).lef: $(foreach n,$(NAMES),$(call STAMP,$(n))) scripts/merge_lef.sh
 	@mkdir -p $(dir $@)
@@ -81,7 +87,7 @@ $(B)/lef/$(LIB)_tech.tlef: $(PKG) scripts/techlef.tcl
 
 update: all
 	@# a .mag whose only change is Magic's save timestamp is left as it is
-	@for c in $(CELLS); do n=$(LIB)__$$c; for e in mag lef v; do \
+	@for c in $(CELLS) $(FLOPS); do n=$(LIB)__$$c; for e in mag lef v; do \
 	  cmp -s <(grep -v '^timestamp ' $(B)/cells/$$n/$$n.$$e) <(grep -v '^timestamp ' cells/$$c/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/cells/$$n/$$n.$$e cells/$$c/; done; done
 	cp $(B)/lef/$(LIB).lef lef/
@@ -94,12 +100,18 @@ include tests/flow.mk
 # the report over every check, cells and block
 $(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl
 	@mkdir -p $(dir $@)
-	tclsh tests/report.tcl $(B) $@ $(NAMES)
+	tclsh tests/report.tcl $(B) $@ $(NAMES) $(FNAMES)
 
 test: all $(B)/reports/signoff.txt $(B)/reports/family_vs_kit.txt
 	@cat $(B)/reports/family_vs_kit.txt
 	@cat $(B)/reports/signoff.txt
 	@cmp -s $(B)/reports/signoff.txt reports/signoff.txt || echo "note: reports/signoff.txt differs from the committed copy (make update)"
+
+# CharLib (PyPI, in a venv under build/) beside us::char on inv_1 and buf_4 at
+# tt, and our delays beside the kit's: reports/charlib_vs_us.txt (~12 min;
+# a measurement, not part of make test)
+charlib: all
+	tests/charlib/run.sh
 
 clean:
 	rm -rf $(B)

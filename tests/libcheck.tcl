@@ -22,8 +22,10 @@
 #  3 damage   a copy of the Liberty with one delay value (the one check 2
 #             compares at the grid point of one seeded cell) halved must make
 #             check 2 fail.
-#  4 ss>tt    every entry of every delay and transition table is larger at ss
-#             than at tt.
+#  4 ss>tt    every arc slower at ss: every transition entry, and every delay
+#             entry where the input transition is no longer than the tt output
+#             transition, is larger at ss than at tt (see the check for why the
+#             ramp-set delay entries cannot be judged); a damaged copy must fail.
 #  5 badinput scripts/char.tcl on an unknown corner, a malformed -load, a cell
 #             without build files: exit non-zero, an error naming the culprit,
 #             nothing written under build/char or build/lib.
@@ -357,24 +359,60 @@ if {$cstart < 0 || $tstart < 0 || $dtext eq $text} {
 }
 
 # ------------------------------------------------------------ 4 ss > tt
-set bad {}; set n 0; set minr 1e9
-foreach cell $cells {
-    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-        set rt [lindex [dict get $ARCS tt $cell tables $kind] 2]
-        set rs [lindex [dict get $ARCS ss $cell tables $kind] 2]
-        if {[llength $rt] != [llength $rs]} { lappend bad "$cell $kind: table sizes differ"; continue }
-        foreach r1 $rt r2 $rs {
-            foreach a $r1 b $r2 {
-                incr n
-                if {!($b > $a)} { lappend bad "$cell $kind: ss $b <= tt $a" }
-                if {$a > 0} { set minr [expr {min($minr, $b / $a)}] }
+# Every arc slower at ss.  Transitions: every entry.  Delays: every entry
+# where the cell, not the input ramp, sets the output edge, i.e. the input
+# transition is no longer than the output transition at tt.  Where the input
+# is slower than the output, the 50 %-50 % delay is mostly the time the input
+# ramp takes from 50 % to the cell's switching threshold; that threshold, as
+# a fraction of VDD, moves with corner, so the delay can shrink at ss (the
+# kit's own hs inv_1 cell_rise at 1.5 ns, 0 pF: tt 0.1346 ns, ss 0.0643 ns).
+# Those entries are counted and listed, not judged.
+proc slower {arcs} {
+    set bad {}; set n 0; set nramp 0; set minr 1e9; set ramp {}
+    foreach cell [lsort [dict keys [dict get $arcs tt]]] {
+        foreach {kind tkind} {cell_rise rise_transition cell_fall fall_transition
+                              rise_transition {} fall_transition {}} {
+            lassign [dict get $arcs tt $cell tables $kind] i1 - rt
+            set rs [lindex [dict get $arcs ss $cell tables $kind] 2]
+            set tr [expr {$tkind eq "" ? {} : [lindex [dict get $arcs tt $cell tables $tkind] 2]}]
+            if {[llength $rt] != [llength $rs]} { lappend bad "$cell $kind: table sizes differ"; continue }
+            set i 0
+            foreach r1 $rt r2 $rs {
+                set j 0
+                foreach a $r1 b $r2 {
+                    if {$tkind ne "" && [lindex $i1 $i] > [lindex $tr $i $j]} {
+                        incr nramp
+                        if {!($b > $a)} { lappend ramp "$cell $kind\[$i\]\[$j\]" }
+                    } else {
+                        incr n
+                        if {!($b > $a)} { lappend bad "$cell $kind\[$i\]\[$j\]: ss $b <= tt $a" }
+                        if {$a > 0} { set minr [expr {min($minr, $b / $a)}] }
+                    }
+                    incr j
+                }
+                incr i
             }
         }
     }
+    return [list $bad $n $nramp $minr $ramp]
 }
-set r4 [list [expr {![llength $bad]}] [format "4 ss>tt: %d table entries, %d not slower at ss, smallest ss/tt %.3f%s" \
-    $n [llength $bad] $minr [expr {[llength $bad] ? ": [join [lrange $bad 0 4] {; }]" : ""}]]]
-result {*}$r4
+lassign [slower $ARCS] bad n nramp minr ramp
+set txt [format "4 ss>tt: %d entries judged (all transitions; delays with input slew <= tt output transition), %d not slower at ss, smallest ss/tt %.3f; %d ramp-set delay entries not judged, %d of them smaller at ss" \
+    $n [llength $bad] $minr $nramp [llength $ramp]]
+if {[llength $bad]} { append txt ": [join [lrange $bad 0 4] {; }]" }
+# the judged part must be able to fail: a copy of ss with one judged delay
+# entry (inv_1 cell_fall at the smallest slew, largest load) set to 0.9 x tt
+set dcell ${LIB}__inv_1
+set D $ARCS
+set tab [dict get $D ss $dcell tables cell_fall]
+set last [expr {[llength [lindex $tab 1]] - 1}]
+set tv [lindex [dict get $D tt $dcell tables cell_fall] 2 0 $last]
+lset tab 2 0 $last [expr {0.9 * $tv}]
+dict set D ss $dcell tables cell_fall $tab
+set dbad [lindex [slower $D] 0]
+set caught [expr {[llength $dbad] == [llength $bad] + 1}]
+append txt "; damaged ss copy ($dcell cell_fall\[0\]\[$last\] = 0.9 x tt) [expr {$caught ? "caught" : "NOT caught"}]"
+result [expr {![llength $bad] && $caught}] $txt
 
 # ------------------------------------------------------------ 5 bad input
 proc snapshot {} {

@@ -58,6 +58,15 @@ foreach d {drc lvs lef sim xor bridge} {
 puts $o "Bad input: [first $t/badinput.txt]"
 puts $o "Liberty: [first $t/lib_equal.txt]"
 if {![string match "PASS*" [first $t/lib_equal.txt]]} { set bad 1 }
+puts $o "Liberty checks (tests/libcheck.tcl):"
+if {[file exists $t/libcheck.txt]} {
+    set h [open $t/libcheck.txt]
+    foreach l [split [string trim [read $h]] \n] {
+        if {![string match "PASS*" $l]} { set bad 1 }
+        puts $o "  [string range $l 0 220]"
+    }
+    close $h
+} else { set bad 1; puts $o "  - (not run)" }
 puts $o "Routed block (tests/cases/block, OpenROAD-flow-scripts with flow/platform/us_hs333):"
 foreach {k d} {route "detailed route" drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "netgen LVS"} {
     set l [first $t/block/$k.txt]

@@ -5,6 +5,17 @@ TAPN   := $(LIB)__tap_1
 STAMPN  = $(B)/cells/$(1)/.done
 KL     := klayout -b -r
 
+# extracted simulation: combinational cells against their Verilog model;
+# flip-flops by the functional bench (random bits, Q checked every cycle)
+define COMB_SIM
+$(T)/$(1)/sim_%.txt: $(call STAMPN,$(1)) $(call STAMPN,$(LIB)__inv_1) tests/sim.tcl
+	tclsh tests/sim.tcl $(1) $$* $$@ || { cat $$@; exit 1; }
+endef
+define FF_SIM
+$(T)/$(1)/sim_%.txt: $(call STAMPN,$(1)) tests/benches/ff_func.py tests/benches/ff_tb.sp.in
+	tests/ffsim.sh $(1) $$* $$@ || { cat $$@; exit 1; }
+endef
+
 # per cell: Magic DRC (+ arrangement GDS and flat extraction), KLayout DRC,
 # LVS, tie LVS, extracted simulation at tt and ss, XOR, views, LEF check
 define CELL_TESTS
@@ -16,8 +27,7 @@ $(T)/$(1)/drc_klayout.txt: $(T)/$(1)/drc_magic.txt tests/drc_klayout.sh tests/ly
 	tests/drc_klayout.sh $$@ $(T)/$(1)/$(1)_taps.gds $(T)/$(1)/$(1)_array.gds || { cat $$@; exit 1; }
 $(T)/$(1)/lvs.txt: $(call STAMPN,$(1)) $(B)/cells/$(1)/sch.spice tests/lvs.sh
 	tests/lvs.sh $(B)/cells/$(1)/$(1).lvs.spice $(B)/cells/$(1)/sch.spice $(1) $$@ || { cat $$@; exit 1; }
-$(T)/$(1)/sim_%.txt: $(call STAMPN,$(1)) $(call STAMPN,$(LIB)__inv_1) tests/sim.tcl
-	tclsh tests/sim.tcl $(1) $$* $$@ || { cat $$@; exit 1; }
+$(if $(filter $(1),$(FNAMES)),$(call FF_SIM,$(1)),$(call COMB_SIM,$(1)))
 $(T)/$(1)/xor.txt: $(call STAMPN,$(1)) tests/xor.py
 	@mkdir -p $$(dir $$@)
 	$(KL) tests/xor.py -rd cell=$(1) -rd gds=$(B)/gds/$(1).gds -rd result=$$@ >/dev/null 2>&1; grep -q ^PASS $$@ || { cat $$@; exit 1; }
@@ -27,7 +37,7 @@ $(T)/$(1)/lef.txt: $(call STAMPN,$(1)) tests/lefcheck.py
 	@mkdir -p $$(dir $$@)
 	$(KL) tests/lefcheck.py -rd lef=$(B)/cells/$(1)/$(1).lef -rd gds=$(B)/gds/$(1).gds -rd cell=$(1) -rd result=$$@ >/dev/null 2>&1; grep -q ^PASS $$@ || { cat $$@; exit 1; }
 endef
-$(foreach n,$(NAMES),$(eval $(call CELL_TESTS,$(n))))
+$(foreach n,$(NAMES) $(FNAMES),$(eval $(call CELL_TESTS,$(n))))
 
 # tie LVS: cells with devices in their own array; the tap cell is proven by
 # inv_1's array (its bodies reach the rails only through the taps)
@@ -35,17 +45,17 @@ define TIE_TEST
 $(T)/$(1)/tie.txt: $(T)/$(2)/drc_magic.txt $(B)/cells/$(2)/sch.spice tests/tie_lvs.sh tests/lvs.sh
 	tests/tie_lvs.sh $(B)/cells/$(2)/sch.spice $(2) 5 $(T)/$(2)/$(2)_array_flat.spice $$@ || { cat $$@; exit 1; }
 endef
-DEVCELLS := $(filter-out $(TAPN) $(LIB)__fill_%,$(NAMES))
+DEVCELLS := $(filter-out $(TAPN) $(LIB)__fill_%,$(NAMES)) $(FNAMES)
 $(foreach n,$(DEVCELLS),$(eval $(call TIE_TEST,$(n),$(n))))
 $(eval $(call TIE_TEST,$(TAPN),$(LIB)__inv_1))
 
 CHECKS := drc_magic drc_klayout lvs sim_tt sim_ss xor views lef
-RESULTS := $(foreach n,$(NAMES),$(foreach c,$(CHECKS),$(T)/$(n)/$(c).txt)) \
+RESULTS := $(foreach n,$(NAMES) $(FNAMES),$(foreach c,$(CHECKS),$(T)/$(n)/$(c).txt)) \
            $(foreach n,$(DEVCELLS) $(TAPN),$(T)/$(n)/tie.txt)
 
 # a mixed array of every cell, both rows, for abutment between cell kinds
-MIXN := $(filter-out $(TAPN),$(NAMES))
-$(T)/mix/drc_magic.txt: $(foreach n,$(NAMES),$(call STAMPN,$(n))) tests/drc_magic.tcl
+MIXN := $(filter-out $(TAPN),$(NAMES)) $(FNAMES)
+$(T)/mix/drc_magic.txt: $(foreach n,$(NAMES) $(FNAMES),$(call STAMPN,$(n))) tests/drc_magic.tcl
 	@mkdir -p $(dir $@)
 	US_CELLS="$(MIXN)" US_NAME=mix US_OUT=$(B) US_RES=$@ $(MAGIC) tests/drc_magic.tcl >$(dir $@)drc_magic.log 2>&1
 	@grep -q ^PASS $@ || { cat $@; exit 1; }
@@ -106,6 +116,15 @@ $(T)/lib_equal.txt: $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1
 	 if [ -z "$$bad" ]; then echo "PASS committed Liberty equals regenerated (tt, ss)" >$@; \
 	 else echo "FAIL Liberty differs:$$bad (make update and review)" >$@; cat $@; exit 1; fi
 RESULTS += $(T)/lib_equal.txt
+
+# the Liberty files themselves: OpenSTA reads them, re-simulation at grid and
+# off-grid points, a halved delay caught, ss slower than tt, bad input,
+# determinism (tests/libcheck.tcl says how each works)
+$(T)/libcheck.txt: $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib tests/libcheck.tcl \
+                   tests/cases/libcheck_netlist.v tests/cases/libcheck.sdc
+	@mkdir -p $(dir $@)
+	tclsh tests/libcheck.tcl $@ >$(T)/libcheck.log 2>&1 || { cat $@; exit 1; }
+RESULTS += $(T)/libcheck.txt
 
 $(T)/badinput.txt: $(PKG) tests/badinput.sh scripts/cell.tcl
 	@mkdir -p $(dir $@)

@@ -15,6 +15,9 @@ namespace eval us {
         clkinv  "clock inverter Y = !A, balanced rise and fall"
         buf     "buffer X = A, two inverting stages"
         clkbuf  "clock buffer X = A, two stages, balanced rise and fall"
+        msdff   "positive-edge D flip-flop, transmission-gate master-slave (reference)"
+        dice_tspc "positive-edge D flip-flop, TSPC input stage and DICE storage (hardened)"
+        cpser   "positive-edge D flip-flop, clocked precharge with SERS storage (hardened)"
     }
 }
 
@@ -200,3 +203,36 @@ proc us::inv_draw    {d} { _chain_draw inv $d Y }
 proc us::clkinv_draw {d} { _chain_draw clkinv $d Y }
 proc us::buf_draw    {d} { _chain_draw buf $d X }
 proc us::clkbuf_draw {d} { _chain_draw clkbuf $d X }
+
+# ---------------------------------------------------------------- flip-flops
+# Painted by us::flop_cells from a column list (see flop.tcl): node columns
+# {N-net P-net} alternate with gate columns {gate wn wp}.  Device widths are
+# those of the cell's xschem schematic (the LVS source); a device of m
+# fingers appears as m gate columns.
+proc us::msdff_defaults {} { return {1 {}} }
+proc us::msdff_draw {d} {
+    flop_cells {
+        {CKB CKB} {CLK 0.52 0.84} {VGND VPWR} {CKB 0.52 0.84} {CKP CKP} {- 0 0}
+        {D -} {CKB 0.42 0} {m1 D} {CKP 0.42 0.42} {m3 m1} {CKB 0 0.42}
+        {m3 m3} {m2 0.42 0.42} {VGND VPWR} {m1 0.74 1.12} {m2 m2}
+        {CKP 0.74 0} {s1 m2} {CKB 0.42 1.12} {s3 s1} {CKP 0 0.42}
+        {s3 s3} {s2 0.42 0.42} {VGND VPWR} {s1 0.42 0.55} {s2 s2} {- 0 0}
+        {Q Q} {s1 0.74 1.12} {VGND VPWR}
+    } {{CLK input clock} {D input signal} {Q output signal}}
+}
+
+# DICE nodes in four clusters, the pairs that hold the same value apart:
+# X1 (with its writers) at the left end, X3 (with the equalizer M18) at the
+# right end, X0 and X2 either side of the input stage and C-element.
+proc us::dice_tspc_defaults {} { return {1 {}} }
+proc us::dice_tspc_draw {d} {
+    flop_cells {
+        {VGND -} {CLK 0.74 0} {n3 VPWR} {Y 0.74 1.12} {X1 X1} {Y 0.74 1.12} {n3 VPWR}
+        {CLK 0.74 0} {VGND VPWR} {Y 0 1.12} {X1 X1} {X2 0.42 0} {VGND VPWR} {X0 0 0.42} {- X1} {- 0 0}
+        {X0 -} {X1 0.74 0} {VGND VPWR} {X3 0 0.42} {- X0} {- 0 0}
+        {X VPWR} {D 0.42 1.0} {VGND n1} {CLK 0.74 1.0} {n2 X} {X 0.74 0} {Y Y} {CLK 0 1.12} {- VPWR} {- 0 0}
+        {VGND Q} {X3 0.74 1.12} {n5 n4} {X1 0.74 1.12} {Q VPWR} {X1 0.74 1.12} {n5 n4} {X3 0.74 1.12} {VGND Q} {- 0 0}
+        {X2 -} {X3 0.74 0} {VGND VPWR} {X1 0 0.42} {- X2} {- 0 0}
+        {- VPWR} {X2 0 0.42} {X3 X3} {CLK 0.74 0} {X1 -} {CLK 0.74 0} {X3 -} {X0 0.42 0} {VGND -}
+    } {{CLK input clock} {D input signal} {Q output signal}}
+}

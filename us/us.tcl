@@ -8,7 +8,7 @@ namespace eval us {
     # where generated files go; the Makefile points it at build/
     variable outdir [file join $root build]
 }
-foreach f {template paint cells arrange views} {
+foreach f {template paint flop cells arrange views} {
     source [file join $us::dir $f.tcl]
 }
 

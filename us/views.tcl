@@ -9,6 +9,7 @@ namespace eval us {
         decap {CORE SPACER}
         conb  {CORE TIEHIGH}
         inv   CORE    clkinv CORE    buf CORE    clkbuf CORE
+        msdff CORE    dice_tspc CORE  cpser CORE
     }
     # Verilog body per function: ports (signal) and the behaviour
     variable vmodel {
@@ -20,6 +21,9 @@ namespace eval us {
         clkinv {ports {input A output Y} body {  assign Y = ~A;\n}}
         buf    {ports {input A output X} body {  assign X = A;\n}}
         clkbuf {ports {input A output X} body {  assign X = A;\n}}
+        msdff     {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
+        dice_tspc {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
+        cpser     {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
     }
 }
 

@@ -397,3 +397,37 @@ says of its "2-input output buffer".
   layout will set; it must be re-run on the extracted netlist.
 * Pre-layout only: no parasitics, no Monte Carlo, no setup/hold sweep, no double-node
   (Table 4.5) runs yet.
+
+---
+
+## Layout: `us::flop_cells` (us/flop.tcl)
+
+The storage cells are painted from a column list in `us/cells.tcl`: node columns
+`{N-net P-net}` (diffusion contacts) alternate with gate columns `{gate wn wp}`; a gate
+with a device on one side only breaks the other side's diffusion. NMOS hang from
+`n_top`, PMOS stand on `p_bot`, implants, npc and rails as in every hs333 cell; each gate
+has its own poly pad and polycont in the pad row. Node columns and gate columns sit
+0.40 µm apart (met2 riser width + met2.2), so any column can carry a met2 riser.
+
+Routing (`us::fl::route`): each net gets one horizontal met1 trunk on one of six tracks
+(two over the NMOS, one through the gate pads, three over the PMOS, 0.37 µm apart);
+terminals on the trunk's own level drop an mcon on it, the others land on a track of
+their own level and rise to the trunk in met2 (or, between neighbouring tracks, by one
+met1 bar). Every gate pad is reserved first; nets are routed longest first and the nets
+that fail are moved to the front until every net routes, or the call fails with the
+nets it could not route. Internal nets carry their schematic names as labels, so the
+extraction keeps them (the strike bench addresses them by name).
+
+| cell | state | width | area | vs dfxtp_1 (8.16 × 3.33 = 27.2 µm²) |
+|---|---|---|---|---|
+| msdff_1 | signed off in make test (DRC Magic/KLayout 0, LVS, tie, extracted func tt/ss, XOR, LEF) | 12.96 µm (27 sites) | 43.2 µm² | 1.59 × |
+| dice_tspc_1 | column list written (four DICE clusters, X1 left end, X3 right end); router fails on CLK, X0, Y, n5 at 23 µm | - | - | - |
+| cpser_1 | no column list yet | - | - | - |
+
+msdff_1 extracted (C parasitics), 40 random bits, 5 inv_1 loads: tt clk-Q rise/fall
+270/232 ps, 85.6 fJ per cycle at 500 MHz; ss 390/344 ps (pre-layout tt 166/155 ps: the
+0.40 µm column grid and met2 risers cost both area and wire capacitance).
+
+What the router needs for the DICE: more trunk capacity than the five met1 tracks
+left by the landing pads (five nets span nearly the whole cell). Next step: met3 trunks
+(four tracks at 0.66 µm pitch between the rails) or two trunks per net.
