@@ -47,6 +47,28 @@ foreach r $rows {
 puts $o ""
 puts $o "Figures:"
 foreach l $detail { puts $o $l }
+# hardened cells: nearest drains of the storage-node pairs that hold the
+# same value (from the painter's drains.txt)
+set pairs {dice_tspc_1 {X0 X2 X1 X3} cpser_1 {Y0 Y2 Y1 Y3}}
+foreach n $names {
+    set c [string map {us_hs333__ {}} $n]
+    set f [file join $b cells $n drains.txt]
+    if {![dict exists $pairs $c] || ![file exists $f]} continue
+    set h [open $f]; set dr {}
+    foreach l [split [string trim [read $h]] \n] { dict set dr [lindex $l 0] [lrange $l 1 end] }
+    close $h
+    set txt {}
+    foreach {a z} [dict get $pairs $c] {
+        set best 1e9
+        foreach da [dict get $dr $a] {
+            foreach dz [dict get $dr $z] {
+                set best [expr {min($best, abs([lindex [split $da :] 0] - [lindex [split $dz :] 0]))}]
+            }
+        }
+        lappend txt [format "%s/%s %.2f um" $a $z $best]
+    }
+    puts $o [format "  %-10s %-7s nearest drains of same-value node pairs (x): %s" $c pairs [join $txt {, }]]
+}
 puts $o ""
 puts $o "Mixed array of all cells: magic [first $t/mix/drc_magic.txt] | klayout [first $t/mix/drc_klayout.txt]"
 puts $o "Damaged copies:"

@@ -221,18 +221,40 @@ proc us::msdff_draw {d} {
     } {{CLK input clock} {D input signal} {Q output signal}}
 }
 
-# DICE nodes in four clusters, the pairs that hold the same value apart:
-# X1 (with its writers) at the left end, X3 (with the equalizer M18) at the
-# right end, X0 and X2 either side of the input stage and C-element.
+# Input stage at the left, then the DICE nodes in four clusters with the
+# pairs that hold the same value apart: X1 (with its writers), X0, the
+# C-element, X3 (with the equalizer M18), X2 at the right end.
 proc us::dice_tspc_defaults {} { return {1 {}} }
 proc us::dice_tspc_draw {d} {
     flop_cells {
+        {X VPWR} {D 0.42 1.0} {VGND n1} {CLK 0.74 1.0} {n2 X} {X 0.74 0} {Y -} {X 0.74 0} {n2 -}
+        {CLK 0.74 0} {VGND -} {- 0 0} {- Y} {CLK 0 1.12} {- VPWR} {- 0 0}
         {VGND -} {CLK 0.74 0} {n3 VPWR} {Y 0.74 1.12} {X1 X1} {Y 0.74 1.12} {n3 VPWR}
-        {CLK 0.74 0} {VGND VPWR} {Y 0 1.12} {X1 X1} {X2 0.42 0} {VGND VPWR} {X0 0 0.42} {- X1} {- 0 0}
+        {CLK 0.74 0} {VGND -} {CLK 0.74 0} {n3 VPWR} {Y 0.74 1.12} {X1 X1}
+        {X2 0.42 0} {VGND VPWR} {X0 0 0.42} {- X1} {- 0 0}
         {X0 -} {X1 0.74 0} {VGND VPWR} {X3 0 0.42} {- X0} {- 0 0}
-        {X VPWR} {D 0.42 1.0} {VGND n1} {CLK 0.74 1.0} {n2 X} {X 0.74 0} {Y Y} {CLK 0 1.12} {- VPWR} {- 0 0}
         {VGND Q} {X3 0.74 1.12} {n5 n4} {X1 0.74 1.12} {Q VPWR} {X1 0.74 1.12} {n5 n4} {X3 0.74 1.12} {VGND Q} {- 0 0}
-        {X2 -} {X3 0.74 0} {VGND VPWR} {X1 0 0.42} {- X2} {- 0 0}
-        {- VPWR} {X2 0 0.42} {X3 X3} {CLK 0.74 0} {X1 -} {CLK 0.74 0} {X3 -} {X0 0.42 0} {VGND -}
+        {VGND -} {X0 0.42 0} {X3 -} {CLK 0.74 0} {X1 -} {CLK 0.74 0} {X3 VPWR} {Y 0 1.12} {- X3} {X2 0 0.42} {- VPWR} {- 0 0}
+        {X2 -} {X3 0.74 0} {VGND VPWR} {X1 0 0.42} {- X2}
+    } {{CLK input clock} {D input signal} {Q output signal}}
+}
+
+# CP SER: the SERS node pairs that hold the same value apart: Y1 (with its
+# writer) at the left end, Y0, the clock inverter, input stage, XB inverter,
+# Y precharge and output, then Y2, and Y3 (with its writer) at the right end.
+proc us::cpser_defaults {} { return {1 {}} }
+proc us::cpser_draw {d} {
+    flop_cells {
+        {VGND -} {CLK 0.64 0} {a4 -} {X 0.64 0} {Y1 -} {Y0 0.42 0} {VGND -} {- 0 0}
+        {- VPWR} {Y 0 1.12} {- Y1} {Y 0 1.12} {- VPWR} {Y2 0 0.42} {- Y1} {- 0 0}
+        {- VPWR} {Y3 0 0.42} {Y0 Y0} {Y1 0.42 0} {VGND -} {- 0 0}
+        {CLKB CLKB} {CLK 0.42 0.55} {VGND VPWR} {CLK 0 0.84} {- a1} {D 0 0.84} {- X} {- 0 0}
+        {VGND -} {CLKB 0.42 0} {a2 -} {D 0.42 0} {X -} {- 0 0}
+        {XB XB} {X 0.42 0.42} {VGND VPWR} {- 0 0}
+        {CLKB -} {XB 0.74 0} {Y Y} {CLK 0 0.42} {- VPWR} {- 0 0}
+        {- VPWR} {Y0 0 1.12} {Q Q} {Y2 0.74 0} {VGND -} {- 0 0}
+        {- VPWR} {Y3 0 0.42} {Y2 Y2} {Y1 0.42 0} {VGND -} {- 0 0}
+        {VGND -} {CLK 0.74 0} {a3 -} {X 0.74 0} {Y3 -} {Y2 0.42 0} {VGND -} {- 0 0}
+        {- VPWR} {Y 0 1.12} {- Y3} {Y0 0 0.42} {- VPWR}
     } {{CLK input clock} {D input signal} {Q output signal}}
 }

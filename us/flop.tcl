@@ -16,7 +16,11 @@
 namespace eval us::fl {
     variable shapes {}   ;# {net layer x1 y1 x2 y2} committed so far
     # distance between a gate and its node columns: met2 riser width + met2.2
-    variable riser_gap 0.40
+    # (0.42: a via2 landing, 0.28 wide, beside a neighbour's riser)
+    variable riser_gap 0.42
+    # nets longer than this (um) try met3 trunks first
+    variable long 3.0
+    variable long0 3.0
 }
 
 # The figures of the column grid, from the template and the rule deck.
@@ -189,7 +193,10 @@ proc us::fl::route_one {net terms} {
     }
     set order [lsort -integer -decreasing -index 1 $order]
     if {"V" ni [lmap x $terms { lindex $x 1 }]} {
-        foreach m [dict keys [fig m3tracks]] { lappend order [list $m 0] }
+        # long nets go over the cell in met3 first, leaving the met1
+        # tracks to the landings and the short nets
+        set m3 [lmap m [dict keys [fig m3tracks]] { list $m 0 }]
+        set order [expr {[span $terms] > $::us::fl::long ? [concat $m3 $order] : [concat $order $m3]}]
     }
     foreach tt $order {
         set t [lindex $tt 0]
@@ -232,6 +239,16 @@ proc us::fl::route_one {net terms} {
 # Route all nets (dict net -> terms); nets are tried in several orders, the
 # first order that routes every net wins.  Deterministic (seeded shuffles).
 proc us::fl::route {nets} {
+    # two strategies: long nets over the cell in met3 first, then met1 first
+    variable long
+    variable long0
+    foreach l [list $long0 1e9] {
+        set long $l
+        if {![catch {route_try $nets} r]} { return $r }
+    }
+    error $r
+}
+proc us::fl::route_try {nets} {
     variable shapes
     set names [lsort [dict keys $nets]]
     # long nets first
@@ -388,6 +405,13 @@ proc us::flop_cells {cols pins} {
         }
         incr i
     }
+    # drain positions per net (node columns), for the hardness report
+    set f [open [file join $::us::outdir cells [lindex [cellname list self] 0] drains.txt] w]
+    dict for {n tl} $terms {
+        set ds [lsearch -all -inline -not -index 1 $tl G]
+        if {[llength $ds]} { puts $f "$n [lmap d $ds { format {%.3f:%s} [lindex $d 0] [lindex $d 1] }]" }
+    }
+    close $f
     # --- route and paint the nets
     set ::us::fl::xmax $w
     # a node that only joins two devices in one strip needs no wire

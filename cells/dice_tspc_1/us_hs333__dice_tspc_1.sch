@@ -67,7 +67,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
 L=0.15
 W=0.74
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -80,7 +80,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=M6
 L=0.15
 W=0.74
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -106,7 +106,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 250 0 0 {name=M8
 L=0.15
 W=0.74
 nf=1
-mult=2
+mult=3
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -119,7 +119,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 250 0 0 {name=M9
 L=0.15
 W=0.74
 nf=1
-mult=2
+mult=3
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -299,3 +299,16 @@ C {devices/lab_pin.sym} 580 750 2 0 {name=l_M22_G sig_type=std_logic lab=X3}
 C {devices/lab_pin.sym} 620 750 0 0 {name=l_M22_B sig_type=std_logic lab=VNB}
 T {us_hs333__dice_tspc_1: TSPC DICE D flip-flop (Islam 2011, 3.1.1), Q = D at rising CLK} -400 -480 0 0 0.4 0.4 {}
 T {device roles and sizing: docs/storage_reconstruction.md} -400 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 750 0 0 {name=M23
+L=0.15
+W=1.12
+nf=1
+mult=1
+ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 720 0 0 {name=l_M23_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l_M23_D sig_type=std_logic lab=X3}
+C {devices/lab_pin.sym} 780 750 2 0 {name=l_M23_G sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l_M23_B sig_type=std_logic lab=VPB}

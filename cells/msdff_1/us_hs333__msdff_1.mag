@@ -1,393 +1,393 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797400481
+timestamp 1797400608
 << checkpaint >>
-rect -1298 -944 3890 1974
-rect -1260 -1308 3852 -944
+rect -1298 -944 3986 1974
+rect -1260 -1308 3948 -944
 << nwell >>
-rect -38 316 2630 714
+rect -38 316 2726 714
 << pwell >>
-rect 0 0 2592 49
+rect 0 0 2688 49
 << nmos >>
-rect 117 124 147 228
-rect 277 124 307 228
-rect 597 144 627 228
-rect 757 144 787 228
-rect 1077 144 1107 228
-rect 1237 80 1267 228
-rect 1397 80 1427 228
-rect 1557 144 1587 228
-rect 1877 144 1907 228
-rect 2037 144 2067 228
-rect 2357 80 2387 228
+rect 121 124 151 228
+rect 289 124 319 228
+rect 625 144 655 228
+rect 793 144 823 228
+rect 1129 144 1159 228
+rect 1297 80 1327 228
+rect 1465 80 1495 228
+rect 1633 144 1663 228
+rect 1969 144 1999 228
+rect 2137 144 2167 228
+rect 2473 80 2503 228
 << pmos >>
-rect 117 360 147 528
-rect 277 360 307 528
-rect 757 360 787 444
-rect 917 360 947 444
-rect 1077 360 1107 444
-rect 1237 360 1267 584
-rect 1557 360 1587 584
-rect 1717 360 1747 444
-rect 1877 360 1907 444
-rect 2037 360 2067 470
-rect 2357 360 2387 584
+rect 121 360 151 528
+rect 289 360 319 528
+rect 793 360 823 444
+rect 961 360 991 444
+rect 1129 360 1159 444
+rect 1297 360 1327 584
+rect 1633 360 1663 584
+rect 1801 360 1831 444
+rect 1969 360 1999 444
+rect 2137 360 2167 470
+rect 2473 360 2503 584
 << ndiff >>
-rect 27 193 117 228
+rect 27 193 121 228
 rect 27 159 35 193
-rect 69 159 117 193
-rect 27 124 117 159
-rect 147 193 277 228
-rect 147 159 195 193
-rect 229 159 277 193
-rect 147 124 277 159
-rect 307 193 397 228
-rect 307 159 355 193
-rect 389 159 397 193
-rect 307 124 397 159
-rect 507 203 597 228
-rect 507 169 515 203
-rect 549 169 597 203
-rect 507 144 597 169
-rect 627 203 757 228
-rect 627 169 675 203
-rect 709 169 757 203
-rect 627 144 757 169
-rect 787 203 877 228
-rect 787 169 835 203
-rect 869 169 877 203
-rect 787 144 877 169
-rect 987 203 1077 228
-rect 987 169 995 203
-rect 1029 169 1077 203
-rect 987 144 1077 169
-rect 1107 205 1237 228
-rect 1107 171 1155 205
-rect 1189 171 1237 205
-rect 1107 144 1237 171
-rect 1147 137 1237 144
-rect 1147 103 1155 137
-rect 1189 103 1237 137
-rect 1147 80 1237 103
-rect 1267 205 1397 228
-rect 1267 171 1315 205
-rect 1349 171 1397 205
-rect 1267 137 1397 171
-rect 1267 103 1315 137
-rect 1349 103 1397 137
-rect 1267 80 1397 103
-rect 1427 205 1557 228
-rect 1427 171 1475 205
-rect 1509 171 1557 205
-rect 1427 144 1557 171
-rect 1587 203 1677 228
-rect 1587 169 1635 203
-rect 1669 169 1677 203
-rect 1587 144 1677 169
-rect 1787 203 1877 228
-rect 1787 169 1795 203
-rect 1829 169 1877 203
-rect 1787 144 1877 169
-rect 1907 203 2037 228
-rect 1907 169 1955 203
-rect 1989 169 2037 203
-rect 1907 144 2037 169
-rect 2067 203 2157 228
-rect 2067 169 2115 203
-rect 2149 169 2157 203
-rect 2067 144 2157 169
-rect 2267 205 2357 228
-rect 2267 171 2275 205
-rect 2309 171 2357 205
-rect 1427 137 1517 144
-rect 1427 103 1475 137
-rect 1509 103 1517 137
-rect 2267 137 2357 171
-rect 1427 80 1517 103
-rect 2267 103 2275 137
-rect 2309 103 2357 137
-rect 2267 80 2357 103
-rect 2387 205 2477 228
-rect 2387 171 2435 205
-rect 2469 171 2477 205
-rect 2387 137 2477 171
-rect 2387 103 2435 137
-rect 2469 103 2477 137
-rect 2387 80 2477 103
+rect 69 159 121 193
+rect 27 124 121 159
+rect 151 193 289 228
+rect 151 159 203 193
+rect 237 159 289 193
+rect 151 124 289 159
+rect 319 193 413 228
+rect 319 159 371 193
+rect 405 159 413 193
+rect 319 124 413 159
+rect 531 203 625 228
+rect 531 169 539 203
+rect 573 169 625 203
+rect 531 144 625 169
+rect 655 203 793 228
+rect 655 169 707 203
+rect 741 169 793 203
+rect 655 144 793 169
+rect 823 203 917 228
+rect 823 169 875 203
+rect 909 169 917 203
+rect 823 144 917 169
+rect 1035 203 1129 228
+rect 1035 169 1043 203
+rect 1077 169 1129 203
+rect 1035 144 1129 169
+rect 1159 205 1297 228
+rect 1159 171 1211 205
+rect 1245 171 1297 205
+rect 1159 144 1297 171
+rect 1203 137 1297 144
+rect 1203 103 1211 137
+rect 1245 103 1297 137
+rect 1203 80 1297 103
+rect 1327 205 1465 228
+rect 1327 171 1379 205
+rect 1413 171 1465 205
+rect 1327 137 1465 171
+rect 1327 103 1379 137
+rect 1413 103 1465 137
+rect 1327 80 1465 103
+rect 1495 205 1633 228
+rect 1495 171 1547 205
+rect 1581 171 1633 205
+rect 1495 144 1633 171
+rect 1663 203 1757 228
+rect 1663 169 1715 203
+rect 1749 169 1757 203
+rect 1663 144 1757 169
+rect 1875 203 1969 228
+rect 1875 169 1883 203
+rect 1917 169 1969 203
+rect 1875 144 1969 169
+rect 1999 203 2137 228
+rect 1999 169 2051 203
+rect 2085 169 2137 203
+rect 1999 144 2137 169
+rect 2167 203 2261 228
+rect 2167 169 2219 203
+rect 2253 169 2261 203
+rect 2167 144 2261 169
+rect 2379 205 2473 228
+rect 2379 171 2387 205
+rect 2421 171 2473 205
+rect 1495 137 1589 144
+rect 1495 103 1547 137
+rect 1581 103 1589 137
+rect 2379 137 2473 171
+rect 1495 80 1589 103
+rect 2379 103 2387 137
+rect 2421 103 2473 137
+rect 2379 80 2473 103
+rect 2503 205 2597 228
+rect 2503 171 2555 205
+rect 2589 171 2597 205
+rect 2503 137 2597 171
+rect 2503 103 2555 137
+rect 2589 103 2597 137
+rect 2503 80 2597 103
 << pdiff >>
-rect 1147 557 1237 584
-rect 27 495 117 528
+rect 1203 557 1297 584
+rect 27 495 121 528
 rect 27 461 35 495
-rect 69 461 117 495
-rect 27 427 117 461
+rect 69 461 121 495
+rect 27 427 121 461
 rect 27 393 35 427
-rect 69 393 117 427
-rect 27 360 117 393
-rect 147 495 277 528
-rect 147 461 195 495
-rect 229 461 277 495
-rect 147 427 277 461
-rect 147 393 195 427
-rect 229 393 277 427
-rect 147 360 277 393
-rect 307 495 397 528
-rect 307 461 355 495
-rect 389 461 397 495
-rect 1147 523 1155 557
-rect 1189 523 1237 557
-rect 1147 489 1237 523
-rect 307 427 397 461
-rect 1147 455 1155 489
-rect 1189 455 1237 489
-rect 1147 444 1237 455
-rect 307 393 355 427
-rect 389 393 397 427
-rect 307 360 397 393
-rect 667 419 757 444
-rect 667 385 675 419
-rect 709 385 757 419
-rect 667 360 757 385
-rect 787 419 917 444
-rect 787 385 835 419
-rect 869 385 917 419
-rect 787 360 917 385
-rect 947 419 1077 444
-rect 947 385 995 419
-rect 1029 385 1077 419
-rect 947 360 1077 385
-rect 1107 421 1237 444
-rect 1107 387 1155 421
-rect 1189 387 1237 421
-rect 1107 360 1237 387
-rect 1267 557 1357 584
-rect 1267 523 1315 557
-rect 1349 523 1357 557
-rect 1267 489 1357 523
-rect 1267 455 1315 489
-rect 1349 455 1357 489
-rect 1267 421 1357 455
-rect 1267 387 1315 421
-rect 1349 387 1357 421
-rect 1267 360 1357 387
-rect 1467 557 1557 584
-rect 1467 523 1475 557
-rect 1509 523 1557 557
-rect 1467 489 1557 523
-rect 1467 455 1475 489
-rect 1509 455 1557 489
-rect 1467 421 1557 455
-rect 1467 387 1475 421
-rect 1509 387 1557 421
-rect 1467 360 1557 387
-rect 1587 557 1677 584
-rect 1587 523 1635 557
-rect 1669 523 1677 557
-rect 1587 489 1677 523
-rect 2267 557 2357 584
-rect 2267 523 2275 557
-rect 2309 523 2357 557
-rect 1587 455 1635 489
-rect 1669 455 1677 489
-rect 2267 489 2357 523
-rect 1587 444 1677 455
-rect 1947 444 2037 470
-rect 1587 421 1717 444
-rect 1587 387 1635 421
-rect 1669 387 1717 421
-rect 1587 360 1717 387
-rect 1747 419 1877 444
-rect 1747 385 1795 419
-rect 1829 385 1877 419
-rect 1747 360 1877 385
-rect 1907 432 2037 444
-rect 1907 398 1955 432
-rect 1989 398 2037 432
-rect 1907 360 2037 398
-rect 2067 432 2157 470
-rect 2067 398 2115 432
-rect 2149 398 2157 432
-rect 2067 360 2157 398
-rect 2267 455 2275 489
-rect 2309 455 2357 489
-rect 2267 421 2357 455
-rect 2267 387 2275 421
-rect 2309 387 2357 421
-rect 2267 360 2357 387
-rect 2387 557 2477 584
-rect 2387 523 2435 557
-rect 2469 523 2477 557
-rect 2387 489 2477 523
-rect 2387 455 2435 489
-rect 2469 455 2477 489
-rect 2387 421 2477 455
-rect 2387 387 2435 421
-rect 2469 387 2477 421
-rect 2387 360 2477 387
+rect 69 393 121 427
+rect 27 360 121 393
+rect 151 495 289 528
+rect 151 461 203 495
+rect 237 461 289 495
+rect 151 427 289 461
+rect 151 393 203 427
+rect 237 393 289 427
+rect 151 360 289 393
+rect 319 495 413 528
+rect 319 461 371 495
+rect 405 461 413 495
+rect 1203 523 1211 557
+rect 1245 523 1297 557
+rect 1203 489 1297 523
+rect 319 427 413 461
+rect 1203 455 1211 489
+rect 1245 455 1297 489
+rect 1203 444 1297 455
+rect 319 393 371 427
+rect 405 393 413 427
+rect 319 360 413 393
+rect 699 419 793 444
+rect 699 385 707 419
+rect 741 385 793 419
+rect 699 360 793 385
+rect 823 419 961 444
+rect 823 385 875 419
+rect 909 385 961 419
+rect 823 360 961 385
+rect 991 419 1129 444
+rect 991 385 1043 419
+rect 1077 385 1129 419
+rect 991 360 1129 385
+rect 1159 421 1297 444
+rect 1159 387 1211 421
+rect 1245 387 1297 421
+rect 1159 360 1297 387
+rect 1327 557 1421 584
+rect 1327 523 1379 557
+rect 1413 523 1421 557
+rect 1327 489 1421 523
+rect 1327 455 1379 489
+rect 1413 455 1421 489
+rect 1327 421 1421 455
+rect 1327 387 1379 421
+rect 1413 387 1421 421
+rect 1327 360 1421 387
+rect 1539 557 1633 584
+rect 1539 523 1547 557
+rect 1581 523 1633 557
+rect 1539 489 1633 523
+rect 1539 455 1547 489
+rect 1581 455 1633 489
+rect 1539 421 1633 455
+rect 1539 387 1547 421
+rect 1581 387 1633 421
+rect 1539 360 1633 387
+rect 1663 557 1757 584
+rect 1663 523 1715 557
+rect 1749 523 1757 557
+rect 1663 489 1757 523
+rect 2379 557 2473 584
+rect 2379 523 2387 557
+rect 2421 523 2473 557
+rect 1663 455 1715 489
+rect 1749 455 1757 489
+rect 2379 489 2473 523
+rect 1663 444 1757 455
+rect 2043 444 2137 470
+rect 1663 421 1801 444
+rect 1663 387 1715 421
+rect 1749 387 1801 421
+rect 1663 360 1801 387
+rect 1831 419 1969 444
+rect 1831 385 1883 419
+rect 1917 385 1969 419
+rect 1831 360 1969 385
+rect 1999 432 2137 444
+rect 1999 398 2051 432
+rect 2085 398 2137 432
+rect 1999 360 2137 398
+rect 2167 432 2261 470
+rect 2167 398 2219 432
+rect 2253 398 2261 432
+rect 2167 360 2261 398
+rect 2379 455 2387 489
+rect 2421 455 2473 489
+rect 2379 421 2473 455
+rect 2379 387 2387 421
+rect 2421 387 2473 421
+rect 2379 360 2473 387
+rect 2503 557 2597 584
+rect 2503 523 2555 557
+rect 2589 523 2597 557
+rect 2503 489 2597 523
+rect 2503 455 2555 489
+rect 2589 455 2597 489
+rect 2503 421 2597 455
+rect 2503 387 2555 421
+rect 2589 387 2597 421
+rect 2503 360 2597 387
 << ndiffc >>
 rect 35 159 69 193
-rect 195 159 229 193
-rect 355 159 389 193
-rect 515 169 549 203
-rect 675 169 709 203
-rect 835 169 869 203
-rect 995 169 1029 203
-rect 1155 171 1189 205
-rect 1155 103 1189 137
-rect 1315 171 1349 205
-rect 1315 103 1349 137
-rect 1475 171 1509 205
-rect 1635 169 1669 203
-rect 1795 169 1829 203
-rect 1955 169 1989 203
-rect 2115 169 2149 203
-rect 2275 171 2309 205
-rect 1475 103 1509 137
-rect 2275 103 2309 137
-rect 2435 171 2469 205
-rect 2435 103 2469 137
+rect 203 159 237 193
+rect 371 159 405 193
+rect 539 169 573 203
+rect 707 169 741 203
+rect 875 169 909 203
+rect 1043 169 1077 203
+rect 1211 171 1245 205
+rect 1211 103 1245 137
+rect 1379 171 1413 205
+rect 1379 103 1413 137
+rect 1547 171 1581 205
+rect 1715 169 1749 203
+rect 1883 169 1917 203
+rect 2051 169 2085 203
+rect 2219 169 2253 203
+rect 2387 171 2421 205
+rect 1547 103 1581 137
+rect 2387 103 2421 137
+rect 2555 171 2589 205
+rect 2555 103 2589 137
 << pdiffc >>
 rect 35 461 69 495
 rect 35 393 69 427
-rect 195 461 229 495
-rect 195 393 229 427
-rect 355 461 389 495
-rect 1155 523 1189 557
-rect 1155 455 1189 489
-rect 355 393 389 427
-rect 675 385 709 419
-rect 835 385 869 419
-rect 995 385 1029 419
-rect 1155 387 1189 421
-rect 1315 523 1349 557
-rect 1315 455 1349 489
-rect 1315 387 1349 421
-rect 1475 523 1509 557
-rect 1475 455 1509 489
-rect 1475 387 1509 421
-rect 1635 523 1669 557
-rect 2275 523 2309 557
-rect 1635 455 1669 489
-rect 1635 387 1669 421
-rect 1795 385 1829 419
-rect 1955 398 1989 432
-rect 2115 398 2149 432
-rect 2275 455 2309 489
-rect 2275 387 2309 421
-rect 2435 523 2469 557
-rect 2435 455 2469 489
-rect 2435 387 2469 421
+rect 203 461 237 495
+rect 203 393 237 427
+rect 371 461 405 495
+rect 1211 523 1245 557
+rect 1211 455 1245 489
+rect 371 393 405 427
+rect 707 385 741 419
+rect 875 385 909 419
+rect 1043 385 1077 419
+rect 1211 387 1245 421
+rect 1379 523 1413 557
+rect 1379 455 1413 489
+rect 1379 387 1413 421
+rect 1547 523 1581 557
+rect 1547 455 1581 489
+rect 1547 387 1581 421
+rect 1715 523 1749 557
+rect 2387 523 2421 557
+rect 1715 455 1749 489
+rect 1715 387 1749 421
+rect 1883 385 1917 419
+rect 2051 398 2085 432
+rect 2219 398 2253 432
+rect 2387 455 2421 489
+rect 2387 387 2421 421
+rect 2555 523 2589 557
+rect 2555 455 2589 489
+rect 2555 387 2589 421
 << poly >>
-rect 1237 584 1267 610
-rect 1557 584 1587 610
-rect 2357 584 2387 610
-rect 117 528 147 554
-rect 277 528 307 554
-rect 757 444 787 470
-rect 917 444 947 470
-rect 1077 444 1107 470
-rect 2037 470 2067 496
-rect 1717 444 1747 470
-rect 1877 444 1907 470
-rect 117 316 147 360
-rect 277 316 307 360
-rect 757 316 787 360
-rect 917 316 947 360
-rect 1077 316 1107 360
-rect 1237 316 1267 360
-rect 1557 316 1587 360
-rect 1717 316 1747 360
-rect 1877 316 1907 360
-rect 2037 316 2067 360
-rect 2357 316 2387 360
-rect 105 300 159 316
-rect 105 266 115 300
-rect 149 266 159 300
-rect 105 250 159 266
-rect 265 300 319 316
-rect 265 266 275 300
-rect 309 266 319 300
-rect 265 250 319 266
-rect 585 300 639 316
-rect 585 266 595 300
-rect 629 266 639 300
-rect 585 250 639 266
-rect 745 300 799 316
-rect 745 266 755 300
-rect 789 266 799 300
-rect 745 250 799 266
-rect 905 300 959 316
-rect 905 266 915 300
+rect 1297 584 1327 610
+rect 1633 584 1663 610
+rect 2473 584 2503 610
+rect 121 528 151 554
+rect 289 528 319 554
+rect 793 444 823 470
+rect 961 444 991 470
+rect 1129 444 1159 470
+rect 2137 470 2167 496
+rect 1801 444 1831 470
+rect 1969 444 1999 470
+rect 121 316 151 360
+rect 289 316 319 360
+rect 793 316 823 360
+rect 961 316 991 360
+rect 1129 316 1159 360
+rect 1297 316 1327 360
+rect 1633 316 1663 360
+rect 1801 316 1831 360
+rect 1969 316 1999 360
+rect 2137 316 2167 360
+rect 2473 316 2503 360
+rect 109 300 163 316
+rect 109 266 119 300
+rect 153 266 163 300
+rect 109 250 163 266
+rect 277 300 331 316
+rect 277 266 287 300
+rect 321 266 331 300
+rect 277 250 331 266
+rect 613 300 667 316
+rect 613 266 623 300
+rect 657 266 667 300
+rect 613 250 667 266
+rect 781 300 835 316
+rect 781 266 791 300
+rect 825 266 835 300
+rect 781 250 835 266
+rect 949 300 1003 316
 rect 949 266 959 300
-rect 905 250 959 266
-rect 1065 300 1119 316
-rect 1065 266 1075 300
-rect 1109 266 1119 300
-rect 1065 250 1119 266
-rect 1225 300 1279 316
-rect 1225 266 1235 300
-rect 1269 266 1279 300
-rect 1225 250 1279 266
-rect 1385 300 1439 316
-rect 1385 266 1395 300
-rect 1429 266 1439 300
-rect 1385 250 1439 266
-rect 1545 300 1599 316
-rect 1545 266 1555 300
-rect 1589 266 1599 300
-rect 1545 250 1599 266
-rect 1705 300 1759 316
-rect 1705 266 1715 300
-rect 1749 266 1759 300
-rect 1705 250 1759 266
-rect 1865 300 1919 316
-rect 1865 266 1875 300
-rect 1909 266 1919 300
-rect 1865 250 1919 266
-rect 2025 300 2079 316
-rect 2025 266 2035 300
-rect 2069 266 2079 300
-rect 2025 250 2079 266
-rect 2345 300 2399 316
-rect 2345 266 2355 300
-rect 2389 266 2399 300
-rect 2345 250 2399 266
-rect 117 228 147 250
-rect 277 228 307 250
-rect 597 228 627 250
-rect 757 228 787 250
-rect 1077 228 1107 250
-rect 1237 228 1267 250
-rect 1397 228 1427 250
-rect 1557 228 1587 250
-rect 1877 228 1907 250
-rect 2037 228 2067 250
-rect 2357 228 2387 250
-rect 117 98 147 124
-rect 277 98 307 124
-rect 597 118 627 144
-rect 757 118 787 144
-rect 1077 118 1107 144
-rect 1557 118 1587 144
-rect 1877 118 1907 144
-rect 2037 118 2067 144
-rect 1237 54 1267 80
-rect 1397 54 1427 80
-rect 2357 54 2387 80
+rect 993 266 1003 300
+rect 949 250 1003 266
+rect 1117 300 1171 316
+rect 1117 266 1127 300
+rect 1161 266 1171 300
+rect 1117 250 1171 266
+rect 1285 300 1339 316
+rect 1285 266 1295 300
+rect 1329 266 1339 300
+rect 1285 250 1339 266
+rect 1453 300 1507 316
+rect 1453 266 1463 300
+rect 1497 266 1507 300
+rect 1453 250 1507 266
+rect 1621 300 1675 316
+rect 1621 266 1631 300
+rect 1665 266 1675 300
+rect 1621 250 1675 266
+rect 1789 300 1843 316
+rect 1789 266 1799 300
+rect 1833 266 1843 300
+rect 1789 250 1843 266
+rect 1957 300 2011 316
+rect 1957 266 1967 300
+rect 2001 266 2011 300
+rect 1957 250 2011 266
+rect 2125 300 2179 316
+rect 2125 266 2135 300
+rect 2169 266 2179 300
+rect 2125 250 2179 266
+rect 2461 300 2515 316
+rect 2461 266 2471 300
+rect 2505 266 2515 300
+rect 2461 250 2515 266
+rect 121 228 151 250
+rect 289 228 319 250
+rect 625 228 655 250
+rect 793 228 823 250
+rect 1129 228 1159 250
+rect 1297 228 1327 250
+rect 1465 228 1495 250
+rect 1633 228 1663 250
+rect 1969 228 1999 250
+rect 2137 228 2167 250
+rect 2473 228 2503 250
+rect 121 98 151 124
+rect 289 98 319 124
+rect 625 118 655 144
+rect 793 118 823 144
+rect 1129 118 1159 144
+rect 1633 118 1663 144
+rect 1969 118 1999 144
+rect 2137 118 2167 144
+rect 1297 54 1327 80
+rect 1465 54 1495 80
+rect 2473 54 2503 80
 << polycont >>
-rect 115 266 149 300
-rect 275 266 309 300
-rect 595 266 629 300
-rect 755 266 789 300
-rect 915 266 949 300
-rect 1075 266 1109 300
-rect 1235 266 1269 300
-rect 1395 266 1429 300
-rect 1555 266 1589 300
-rect 1715 266 1749 300
-rect 1875 266 1909 300
-rect 2035 266 2069 300
-rect 2355 266 2389 300
+rect 119 266 153 300
+rect 287 266 321 300
+rect 623 266 657 300
+rect 791 266 825 300
+rect 959 266 993 300
+rect 1127 266 1161 300
+rect 1295 266 1329 300
+rect 1463 266 1497 300
+rect 1631 266 1665 300
+rect 1799 266 1833 300
+rect 1967 266 2001 300
+rect 2135 266 2169 300
+rect 2471 266 2505 300
 << locali >>
 rect 0 649 31 683
 rect 65 649 127 683
@@ -416,104 +416,105 @@ rect 2177 649 2239 683
 rect 2273 649 2335 683
 rect 2369 649 2431 683
 rect 2465 649 2527 683
-rect 2561 649 2592 683
+rect 2561 649 2623 683
+rect 2657 649 2688 683
 rect 35 495 69 522
 rect 35 427 69 461
 rect 35 374 69 393
-rect 195 495 229 649
-rect 1155 557 1189 649
-rect 195 427 229 461
-rect 195 377 229 393
-rect 355 495 389 522
-rect 355 448 389 461
-rect 355 340 389 393
-rect 675 419 709 522
-rect 675 374 709 385
-rect 835 419 869 488
-rect 835 340 869 385
-rect 995 419 1029 522
-rect 995 374 1029 385
-rect 1155 489 1189 523
-rect 1155 421 1189 455
-rect 1155 371 1189 387
-rect 1315 557 1349 573
-rect 1315 489 1349 523
-rect 1315 421 1349 455
-rect 1315 374 1349 387
-rect 1475 557 1509 573
-rect 1475 489 1509 523
-rect 1475 421 1509 455
-rect 1475 374 1509 387
-rect 1635 557 1669 573
-rect 1635 522 1669 523
-rect 1635 421 1669 455
-rect 1635 340 1669 387
-rect 1795 419 1829 522
-rect 1795 374 1829 385
-rect 1955 432 1989 649
-rect 2275 557 2309 573
-rect 1955 382 1989 398
-rect 2115 432 2149 522
-rect 2115 374 2149 398
-rect 2275 489 2309 523
-rect 2275 421 2309 455
-rect 2275 374 2309 387
-rect 2435 557 2469 649
-rect 2435 489 2469 523
-rect 2435 421 2469 455
-rect 2435 371 2469 387
-rect 99 266 115 300
-rect 149 266 165 300
-rect 259 266 275 300
-rect 309 266 325 300
-rect 579 266 595 300
-rect 629 266 645 300
-rect 739 266 755 300
-rect 789 266 805 300
-rect 899 266 915 300
-rect 949 266 965 300
-rect 1059 266 1075 300
-rect 1109 266 1125 300
-rect 1219 266 1235 300
-rect 1269 266 1285 300
-rect 1379 266 1395 300
-rect 1429 266 1445 300
-rect 1539 266 1555 300
-rect 1589 266 1605 300
-rect 1699 266 1715 300
-rect 1749 266 1765 300
-rect 1859 266 1875 300
-rect 1909 266 1925 300
-rect 2019 266 2035 300
-rect 2069 266 2085 300
-rect 2339 266 2355 300
-rect 2389 266 2405 300
+rect 203 495 237 649
+rect 1211 557 1245 649
+rect 203 427 237 461
+rect 203 377 237 393
+rect 371 495 405 522
+rect 371 448 405 461
+rect 371 340 405 393
+rect 707 419 741 522
+rect 707 374 741 385
+rect 875 419 909 488
+rect 875 340 909 385
+rect 1043 419 1077 522
+rect 1043 374 1077 385
+rect 1211 489 1245 523
+rect 1211 421 1245 455
+rect 1211 371 1245 387
+rect 1379 557 1413 573
+rect 1379 489 1413 523
+rect 1379 421 1413 455
+rect 1379 374 1413 387
+rect 1547 557 1581 573
+rect 1547 489 1581 523
+rect 1547 421 1581 455
+rect 1547 374 1581 387
+rect 1715 557 1749 573
+rect 1715 522 1749 523
+rect 1715 421 1749 455
+rect 1715 340 1749 387
+rect 1883 419 1917 522
+rect 1883 374 1917 385
+rect 2051 432 2085 649
+rect 2387 557 2421 573
+rect 2051 382 2085 398
+rect 2219 432 2253 522
+rect 2219 374 2253 398
+rect 2387 489 2421 523
+rect 2387 421 2421 455
+rect 2387 374 2421 387
+rect 2555 557 2589 649
+rect 2555 489 2589 523
+rect 2555 421 2589 455
+rect 2555 371 2589 387
+rect 103 266 119 300
+rect 153 266 169 300
+rect 271 266 287 300
+rect 321 266 337 300
+rect 607 266 623 300
+rect 657 266 673 300
+rect 775 266 791 300
+rect 825 266 841 300
+rect 943 266 959 300
+rect 993 266 1009 300
+rect 1111 266 1127 300
+rect 1161 266 1177 300
+rect 1279 266 1295 300
+rect 1329 266 1345 300
+rect 1447 266 1463 300
+rect 1497 266 1513 300
+rect 1615 266 1631 300
+rect 1665 266 1681 300
+rect 1783 266 1799 300
+rect 1833 266 1849 300
+rect 1951 266 1967 300
+rect 2001 266 2017 300
+rect 2119 266 2135 300
+rect 2169 266 2185 300
+rect 2455 266 2471 300
+rect 2505 266 2521 300
 rect 35 193 69 226
 rect 35 152 69 159
-rect 195 193 229 209
-rect 195 17 229 159
-rect 355 118 389 159
-rect 515 118 549 169
-rect 675 118 709 169
-rect 835 118 869 169
-rect 995 118 1029 169
-rect 1155 205 1189 221
-rect 1155 137 1189 171
-rect 1155 17 1189 103
-rect 1315 137 1349 171
-rect 1315 87 1349 103
-rect 1475 137 1509 171
-rect 1635 118 1669 169
-rect 1795 118 1829 169
-rect 1955 203 1989 219
-rect 1475 87 1509 103
-rect 1955 17 1989 169
-rect 2115 118 2149 169
-rect 2275 137 2309 171
-rect 2275 87 2309 103
-rect 2435 205 2469 221
-rect 2435 137 2469 171
-rect 2435 17 2469 103
+rect 203 193 237 209
+rect 203 17 237 159
+rect 371 118 405 159
+rect 539 118 573 169
+rect 707 118 741 169
+rect 875 118 909 169
+rect 1043 118 1077 169
+rect 1211 205 1245 221
+rect 1211 137 1245 171
+rect 1211 17 1245 103
+rect 1379 137 1413 171
+rect 1379 87 1413 103
+rect 1547 137 1581 171
+rect 1715 118 1749 169
+rect 1883 118 1917 169
+rect 2051 203 2085 219
+rect 1547 87 1581 103
+rect 2051 17 2085 169
+rect 2219 118 2253 169
+rect 2387 137 2421 171
+rect 2387 87 2421 103
+rect 2555 205 2589 221
+rect 2555 137 2589 171
+rect 2555 17 2589 103
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -541,7 +542,8 @@ rect 2177 -17 2239 17
 rect 2273 -17 2335 17
 rect 2369 -17 2431 17
 rect 2465 -17 2527 17
-rect 2561 -17 2592 17
+rect 2561 -17 2623 17
+rect 2657 -17 2688 17
 << viali >>
 rect 31 649 65 683
 rect 127 649 161 683
@@ -570,55 +572,56 @@ rect 2239 649 2273 683
 rect 2335 649 2369 683
 rect 2431 649 2465 683
 rect 2527 649 2561 683
-rect 355 427 389 448
-rect 355 414 389 427
+rect 2623 649 2657 683
+rect 371 427 405 448
+rect 371 414 405 427
 rect 35 340 69 374
-rect 675 340 709 374
-rect 835 488 869 522
-rect 995 340 1029 374
-rect 1315 340 1349 374
-rect 1475 340 1509 374
-rect 1635 489 1669 522
-rect 1635 488 1669 489
-rect 1795 340 1829 374
-rect 2115 340 2149 374
-rect 2275 340 2309 374
-rect 115 266 149 300
-rect 275 266 309 300
-rect 595 266 629 300
-rect 755 266 789 300
-rect 915 266 949 300
-rect 1075 266 1109 300
-rect 1235 266 1269 300
-rect 1395 266 1429 300
-rect 1555 266 1589 300
-rect 1715 266 1749 300
-rect 1875 266 1909 300
-rect 2035 266 2069 300
-rect 2355 266 2389 300
+rect 707 340 741 374
+rect 875 488 909 522
+rect 1043 340 1077 374
+rect 1379 340 1413 374
+rect 1547 340 1581 374
+rect 1715 489 1749 522
+rect 1715 488 1749 489
+rect 1883 340 1917 374
+rect 2219 340 2253 374
+rect 2387 340 2421 374
+rect 119 266 153 300
+rect 287 266 321 300
+rect 623 266 657 300
+rect 791 266 825 300
+rect 959 266 993 300
+rect 1127 266 1161 300
+rect 1295 266 1329 300
+rect 1463 266 1497 300
+rect 1631 266 1665 300
+rect 1799 266 1833 300
+rect 1967 266 2001 300
+rect 2135 266 2169 300
+rect 2471 266 2505 300
 rect 35 118 69 152
-rect 355 193 389 226
-rect 355 192 389 193
-rect 515 203 549 226
-rect 515 192 549 203
-rect 675 203 709 226
-rect 675 192 709 203
-rect 835 203 869 226
-rect 835 192 869 203
-rect 995 203 1029 226
-rect 995 192 1029 203
-rect 1315 205 1349 226
-rect 1315 192 1349 205
-rect 1475 205 1509 226
-rect 1475 192 1509 205
-rect 1635 203 1669 226
-rect 1635 192 1669 203
-rect 1795 203 1829 226
-rect 1795 192 1829 203
-rect 2115 203 2149 226
-rect 2115 192 2149 203
-rect 2275 205 2309 226
-rect 2275 192 2309 205
+rect 371 193 405 226
+rect 371 192 405 193
+rect 539 203 573 226
+rect 539 192 573 203
+rect 707 203 741 226
+rect 707 192 741 203
+rect 875 203 909 226
+rect 875 192 909 203
+rect 1043 203 1077 226
+rect 1043 192 1077 203
+rect 1379 205 1413 226
+rect 1379 192 1413 205
+rect 1547 205 1581 226
+rect 1547 192 1581 205
+rect 1715 203 1749 226
+rect 1715 192 1749 203
+rect 1883 203 1917 226
+rect 1883 192 1917 203
+rect 2219 203 2253 226
+rect 2219 192 2253 203
+rect 2387 205 2421 226
+rect 2387 192 2421 205
 rect 31 -17 65 17
 rect 127 -17 161 17
 rect 223 -17 257 17
@@ -646,8 +649,9 @@ rect 2239 -17 2273 17
 rect 2335 -17 2369 17
 rect 2431 -17 2465 17
 rect 2527 -17 2561 17
+rect 2623 -17 2657 17
 << metal1 >>
-rect 0 683 2592 714
+rect 0 683 2688 714
 rect 0 649 31 683
 rect 65 649 127 683
 rect 161 649 223 683
@@ -675,155 +679,156 @@ rect 2177 649 2239 683
 rect 2273 649 2335 683
 rect 2369 649 2431 683
 rect 2465 649 2527 683
-rect 2561 649 2592 683
-rect 0 618 2592 649
-rect 666 531 718 537
-rect 829 522 875 534
-rect 829 519 835 522
-rect 718 491 835 519
-rect 666 473 718 479
-rect 829 488 835 491
+rect 2561 649 2623 683
+rect 2657 649 2688 683
+rect 0 618 2688 649
+rect 698 531 750 537
+rect 869 522 915 534
 rect 869 519 875 522
-rect 1226 531 1278 537
-rect 869 491 1226 519
+rect 750 491 875 519
+rect 698 473 750 479
 rect 869 488 875 491
-rect 829 476 875 488
-rect 1226 473 1278 479
-rect 1466 531 1518 537
-rect 1629 522 1675 534
-rect 1629 519 1635 522
-rect 1518 491 1635 519
-rect 1466 473 1518 479
-rect 1629 488 1635 491
-rect 1669 519 1675 522
-rect 2026 531 2078 537
-rect 1669 491 2026 519
-rect 1669 488 1675 491
-rect 1629 476 1675 488
-rect 2346 531 2398 537
-rect 2078 491 2346 519
-rect 2026 473 2078 479
-rect 2346 473 2398 479
-rect 346 457 398 463
-rect 746 457 798 463
-rect 398 417 746 445
-rect 346 399 398 405
-rect 1386 457 1438 463
-rect 798 417 1386 445
-rect 746 399 798 405
-rect 1706 457 1758 463
-rect 1438 417 1706 445
-rect 1386 399 1438 405
-rect 1706 399 1758 405
+rect 909 519 915 522
+rect 1286 531 1338 537
+rect 909 491 1286 519
+rect 909 488 915 491
+rect 869 476 915 488
+rect 1286 473 1338 479
+rect 1538 531 1590 537
+rect 1709 522 1755 534
+rect 1709 519 1715 522
+rect 1590 491 1715 519
+rect 1538 473 1590 479
+rect 1709 488 1715 491
+rect 1749 519 1755 522
+rect 2126 531 2178 537
+rect 1749 491 2126 519
+rect 1749 488 1755 491
+rect 1709 476 1755 488
+rect 2462 531 2514 537
+rect 2178 491 2462 519
+rect 2126 473 2178 479
+rect 2462 473 2514 479
+rect 362 457 414 463
+rect 782 457 834 463
+rect 414 417 782 445
+rect 362 399 414 405
+rect 1454 457 1506 463
+rect 834 417 1454 445
+rect 782 399 834 405
+rect 1790 457 1842 463
+rect 1506 417 1790 445
+rect 1454 399 1506 405
+rect 1790 399 1842 405
 rect 26 383 78 389
 rect 26 325 78 331
-rect 506 383 558 389
-rect 669 374 715 386
-rect 669 371 675 374
-rect 558 343 675 371
-rect 506 325 558 331
-rect 669 340 675 343
-rect 709 340 715 374
-rect 669 328 715 340
-rect 986 383 1038 389
-rect 986 325 1038 331
-rect 1066 371 1118 389
-rect 1306 383 1358 389
-rect 1066 343 1306 371
-rect 106 300 158 315
-rect 106 266 115 300
-rect 149 266 158 300
-rect 106 223 158 266
-rect 266 309 318 315
-rect 266 251 318 257
-rect 586 309 638 315
-rect 586 251 638 257
-rect 746 309 798 315
-rect 746 251 798 257
-rect 906 309 958 315
-rect 906 251 958 257
-rect 1066 300 1118 343
-rect 1469 374 1515 386
-rect 1469 371 1475 374
-rect 1358 343 1475 371
-rect 1306 325 1358 331
-rect 1469 340 1475 343
-rect 1509 340 1515 374
-rect 1469 328 1515 340
-rect 1786 383 1838 389
-rect 1786 325 1838 331
-rect 2106 383 2158 389
-rect 2106 325 2158 331
-rect 2266 383 2318 389
-rect 2266 325 2318 331
-rect 1066 266 1075 300
-rect 1109 266 1118 300
-rect 1066 251 1118 266
-rect 1226 309 1278 315
-rect 1226 251 1278 257
-rect 1386 309 1438 315
-rect 1386 251 1438 257
-rect 1546 309 1598 315
-rect 1546 251 1598 257
-rect 1706 309 1758 315
-rect 1706 251 1758 257
-rect 1866 300 1918 315
-rect 1866 266 1875 300
-rect 1909 266 1918 300
-rect 346 235 398 241
-rect 106 195 292 223
-rect 106 177 158 195
-rect 346 177 398 183
-rect 506 235 558 241
-rect 506 177 558 183
-rect 666 235 718 241
-rect 666 177 718 183
-rect 829 226 875 238
-rect 829 192 835 226
-rect 869 223 875 226
-rect 986 235 1038 241
-rect 869 195 986 223
-rect 869 192 875 195
-rect 829 180 875 192
-rect 986 177 1038 183
-rect 1306 235 1358 241
-rect 1306 177 1358 183
-rect 1466 235 1518 241
-rect 1466 177 1518 183
-rect 1629 226 1675 238
-rect 1629 192 1635 226
-rect 1669 223 1675 226
-rect 1786 235 1838 241
-rect 1669 195 1786 223
-rect 1669 192 1675 195
-rect 1629 180 1675 192
-rect 1786 177 1838 183
-rect 1866 223 1918 266
-rect 2026 309 2078 315
-rect 2026 251 2078 257
-rect 2346 309 2398 315
-rect 2346 251 2398 257
-rect 2106 235 2158 241
-rect 1866 195 2106 223
-rect 1866 177 1918 195
-rect 2106 177 2158 183
-rect 2266 235 2318 241
-rect 2266 177 2318 183
+rect 530 383 582 389
+rect 701 374 747 386
+rect 701 371 707 374
+rect 582 343 707 371
+rect 530 325 582 331
+rect 701 340 707 343
+rect 741 340 747 374
+rect 701 328 747 340
+rect 1034 383 1086 389
+rect 1034 325 1086 331
+rect 1118 371 1170 389
+rect 1370 383 1422 389
+rect 1118 343 1370 371
+rect 110 300 162 315
+rect 110 266 119 300
+rect 153 266 162 300
+rect 110 223 162 266
+rect 278 309 330 315
+rect 278 251 330 257
+rect 614 309 666 315
+rect 614 251 666 257
+rect 782 309 834 315
+rect 782 251 834 257
+rect 950 309 1002 315
+rect 950 251 1002 257
+rect 1118 300 1170 343
+rect 1541 374 1587 386
+rect 1541 371 1547 374
+rect 1422 343 1547 371
+rect 1370 325 1422 331
+rect 1541 340 1547 343
+rect 1581 340 1587 374
+rect 1541 328 1587 340
+rect 1874 383 1926 389
+rect 1874 325 1926 331
+rect 2210 383 2262 389
+rect 2210 325 2262 331
+rect 2378 383 2430 389
+rect 2378 325 2430 331
+rect 1118 266 1127 300
+rect 1161 266 1170 300
+rect 1118 251 1170 266
+rect 1286 309 1338 315
+rect 1286 251 1338 257
+rect 1454 309 1506 315
+rect 1454 251 1506 257
+rect 1622 309 1674 315
+rect 1622 251 1674 257
+rect 1790 309 1842 315
+rect 1790 251 1842 257
+rect 1958 300 2010 315
+rect 1958 266 1967 300
+rect 2001 266 2010 300
+rect 362 235 414 241
+rect 110 195 304 223
+rect 110 177 162 195
+rect 362 177 414 183
+rect 530 235 582 241
+rect 530 177 582 183
+rect 698 235 750 241
+rect 698 177 750 183
+rect 869 226 915 238
+rect 869 192 875 226
+rect 909 223 915 226
+rect 1034 235 1086 241
+rect 909 195 1034 223
+rect 909 192 915 195
+rect 869 180 915 192
+rect 1034 177 1086 183
+rect 1370 235 1422 241
+rect 1370 177 1422 183
+rect 1538 235 1590 241
+rect 1538 177 1590 183
+rect 1709 226 1755 238
+rect 1709 192 1715 226
+rect 1749 223 1755 226
+rect 1874 235 1926 241
+rect 1749 195 1874 223
+rect 1749 192 1755 195
+rect 1709 180 1755 192
+rect 1874 177 1926 183
+rect 1958 223 2010 266
+rect 2126 309 2178 315
+rect 2126 251 2178 257
+rect 2462 309 2514 315
+rect 2462 251 2514 257
+rect 2210 235 2262 241
+rect 1958 195 2210 223
+rect 1958 177 2010 195
+rect 2210 177 2262 183
+rect 2378 235 2430 241
+rect 2378 177 2430 183
 rect 26 161 78 167
-rect 266 161 318 167
-rect 78 121 266 149
+rect 278 161 330 167
+rect 78 121 278 149
 rect 26 103 78 109
-rect 586 161 638 167
-rect 318 121 586 149
-rect 266 103 318 109
-rect 906 161 958 167
-rect 638 121 906 149
-rect 586 103 638 109
-rect 1546 161 1598 167
-rect 958 121 1546 149
-rect 906 103 958 109
-rect 1546 103 1598 109
-rect 0 17 2592 48
+rect 614 161 666 167
+rect 330 121 614 149
+rect 278 103 330 109
+rect 950 161 1002 167
+rect 666 121 950 149
+rect 614 103 666 109
+rect 1622 161 1674 167
+rect 1002 121 1622 149
+rect 950 103 1002 109
+rect 1622 103 1674 109
+rect 0 17 2688 48
 rect 0 -17 31 17
 rect 65 -17 127 17
 rect 161 -17 223 17
@@ -851,246 +856,247 @@ rect 2177 -17 2239 17
 rect 2273 -17 2335 17
 rect 2369 -17 2431 17
 rect 2465 -17 2527 17
-rect 2561 -17 2592 17
-rect 0 -48 2592 -17
+rect 2561 -17 2623 17
+rect 2657 -17 2688 17
+rect 0 -48 2688 -17
 << via1 >>
-rect 666 479 718 531
-rect 1226 479 1278 531
-rect 1466 479 1518 531
-rect 2026 479 2078 531
-rect 2346 479 2398 531
-rect 346 448 398 457
-rect 346 414 355 448
-rect 355 414 389 448
-rect 389 414 398 448
-rect 346 405 398 414
-rect 746 405 798 457
-rect 1386 405 1438 457
-rect 1706 405 1758 457
+rect 698 479 750 531
+rect 1286 479 1338 531
+rect 1538 479 1590 531
+rect 2126 479 2178 531
+rect 2462 479 2514 531
+rect 362 448 414 457
+rect 362 414 371 448
+rect 371 414 405 448
+rect 405 414 414 448
+rect 362 405 414 414
+rect 782 405 834 457
+rect 1454 405 1506 457
+rect 1790 405 1842 457
 rect 26 374 78 383
 rect 26 340 35 374
 rect 35 340 69 374
 rect 69 340 78 374
 rect 26 331 78 340
-rect 506 331 558 383
-rect 986 374 1038 383
-rect 986 340 995 374
-rect 995 340 1029 374
-rect 1029 340 1038 374
-rect 986 331 1038 340
-rect 1306 374 1358 383
-rect 266 300 318 309
-rect 266 266 275 300
-rect 275 266 309 300
-rect 309 266 318 300
-rect 266 257 318 266
-rect 586 300 638 309
-rect 586 266 595 300
-rect 595 266 629 300
-rect 629 266 638 300
-rect 586 257 638 266
-rect 746 300 798 309
-rect 746 266 755 300
-rect 755 266 789 300
-rect 789 266 798 300
-rect 746 257 798 266
-rect 906 300 958 309
-rect 906 266 915 300
-rect 915 266 949 300
-rect 949 266 958 300
-rect 906 257 958 266
-rect 1306 340 1315 374
-rect 1315 340 1349 374
-rect 1349 340 1358 374
-rect 1306 331 1358 340
-rect 1786 374 1838 383
-rect 1786 340 1795 374
-rect 1795 340 1829 374
-rect 1829 340 1838 374
-rect 1786 331 1838 340
-rect 2106 374 2158 383
-rect 2106 340 2115 374
-rect 2115 340 2149 374
-rect 2149 340 2158 374
-rect 2106 331 2158 340
-rect 2266 374 2318 383
-rect 2266 340 2275 374
-rect 2275 340 2309 374
-rect 2309 340 2318 374
-rect 2266 331 2318 340
-rect 1226 300 1278 309
-rect 1226 266 1235 300
-rect 1235 266 1269 300
-rect 1269 266 1278 300
-rect 1226 257 1278 266
-rect 1386 300 1438 309
-rect 1386 266 1395 300
-rect 1395 266 1429 300
-rect 1429 266 1438 300
-rect 1386 257 1438 266
-rect 1546 300 1598 309
-rect 1546 266 1555 300
-rect 1555 266 1589 300
-rect 1589 266 1598 300
-rect 1546 257 1598 266
-rect 1706 300 1758 309
-rect 1706 266 1715 300
-rect 1715 266 1749 300
-rect 1749 266 1758 300
-rect 1706 257 1758 266
-rect 346 226 398 235
-rect 346 192 355 226
-rect 355 192 389 226
-rect 389 192 398 226
-rect 346 183 398 192
-rect 506 226 558 235
-rect 506 192 515 226
-rect 515 192 549 226
-rect 549 192 558 226
-rect 506 183 558 192
-rect 666 226 718 235
-rect 666 192 675 226
-rect 675 192 709 226
-rect 709 192 718 226
-rect 666 183 718 192
-rect 986 226 1038 235
-rect 986 192 995 226
-rect 995 192 1029 226
-rect 1029 192 1038 226
-rect 986 183 1038 192
-rect 1306 226 1358 235
-rect 1306 192 1315 226
-rect 1315 192 1349 226
-rect 1349 192 1358 226
-rect 1306 183 1358 192
-rect 1466 226 1518 235
-rect 1466 192 1475 226
-rect 1475 192 1509 226
-rect 1509 192 1518 226
-rect 1466 183 1518 192
-rect 1786 226 1838 235
-rect 1786 192 1795 226
-rect 1795 192 1829 226
-rect 1829 192 1838 226
-rect 1786 183 1838 192
-rect 2026 300 2078 309
-rect 2026 266 2035 300
-rect 2035 266 2069 300
-rect 2069 266 2078 300
-rect 2026 257 2078 266
-rect 2346 300 2398 309
-rect 2346 266 2355 300
-rect 2355 266 2389 300
-rect 2389 266 2398 300
-rect 2346 257 2398 266
-rect 2106 226 2158 235
-rect 2106 192 2115 226
-rect 2115 192 2149 226
-rect 2149 192 2158 226
-rect 2106 183 2158 192
-rect 2266 226 2318 235
-rect 2266 192 2275 226
-rect 2275 192 2309 226
-rect 2309 192 2318 226
-rect 2266 183 2318 192
+rect 530 331 582 383
+rect 1034 374 1086 383
+rect 1034 340 1043 374
+rect 1043 340 1077 374
+rect 1077 340 1086 374
+rect 1034 331 1086 340
+rect 1370 374 1422 383
+rect 278 300 330 309
+rect 278 266 287 300
+rect 287 266 321 300
+rect 321 266 330 300
+rect 278 257 330 266
+rect 614 300 666 309
+rect 614 266 623 300
+rect 623 266 657 300
+rect 657 266 666 300
+rect 614 257 666 266
+rect 782 300 834 309
+rect 782 266 791 300
+rect 791 266 825 300
+rect 825 266 834 300
+rect 782 257 834 266
+rect 950 300 1002 309
+rect 950 266 959 300
+rect 959 266 993 300
+rect 993 266 1002 300
+rect 950 257 1002 266
+rect 1370 340 1379 374
+rect 1379 340 1413 374
+rect 1413 340 1422 374
+rect 1370 331 1422 340
+rect 1874 374 1926 383
+rect 1874 340 1883 374
+rect 1883 340 1917 374
+rect 1917 340 1926 374
+rect 1874 331 1926 340
+rect 2210 374 2262 383
+rect 2210 340 2219 374
+rect 2219 340 2253 374
+rect 2253 340 2262 374
+rect 2210 331 2262 340
+rect 2378 374 2430 383
+rect 2378 340 2387 374
+rect 2387 340 2421 374
+rect 2421 340 2430 374
+rect 2378 331 2430 340
+rect 1286 300 1338 309
+rect 1286 266 1295 300
+rect 1295 266 1329 300
+rect 1329 266 1338 300
+rect 1286 257 1338 266
+rect 1454 300 1506 309
+rect 1454 266 1463 300
+rect 1463 266 1497 300
+rect 1497 266 1506 300
+rect 1454 257 1506 266
+rect 1622 300 1674 309
+rect 1622 266 1631 300
+rect 1631 266 1665 300
+rect 1665 266 1674 300
+rect 1622 257 1674 266
+rect 1790 300 1842 309
+rect 1790 266 1799 300
+rect 1799 266 1833 300
+rect 1833 266 1842 300
+rect 1790 257 1842 266
+rect 362 226 414 235
+rect 362 192 371 226
+rect 371 192 405 226
+rect 405 192 414 226
+rect 362 183 414 192
+rect 530 226 582 235
+rect 530 192 539 226
+rect 539 192 573 226
+rect 573 192 582 226
+rect 530 183 582 192
+rect 698 226 750 235
+rect 698 192 707 226
+rect 707 192 741 226
+rect 741 192 750 226
+rect 698 183 750 192
+rect 1034 226 1086 235
+rect 1034 192 1043 226
+rect 1043 192 1077 226
+rect 1077 192 1086 226
+rect 1034 183 1086 192
+rect 1370 226 1422 235
+rect 1370 192 1379 226
+rect 1379 192 1413 226
+rect 1413 192 1422 226
+rect 1370 183 1422 192
+rect 1538 226 1590 235
+rect 1538 192 1547 226
+rect 1547 192 1581 226
+rect 1581 192 1590 226
+rect 1538 183 1590 192
+rect 1874 226 1926 235
+rect 1874 192 1883 226
+rect 1883 192 1917 226
+rect 1917 192 1926 226
+rect 1874 183 1926 192
+rect 2126 300 2178 309
+rect 2126 266 2135 300
+rect 2135 266 2169 300
+rect 2169 266 2178 300
+rect 2126 257 2178 266
+rect 2462 300 2514 309
+rect 2462 266 2471 300
+rect 2471 266 2505 300
+rect 2505 266 2514 300
+rect 2462 257 2514 266
+rect 2210 226 2262 235
+rect 2210 192 2219 226
+rect 2219 192 2253 226
+rect 2253 192 2262 226
+rect 2210 183 2262 192
+rect 2378 226 2430 235
+rect 2378 192 2387 226
+rect 2387 192 2421 226
+rect 2421 192 2430 226
+rect 2378 183 2430 192
 rect 26 152 78 161
 rect 26 118 35 152
 rect 35 118 69 152
 rect 69 118 78 152
 rect 26 109 78 118
-rect 266 109 318 161
-rect 586 109 638 161
-rect 906 109 958 161
-rect 1546 109 1598 161
+rect 278 109 330 161
+rect 614 109 666 161
+rect 950 109 1002 161
+rect 1622 109 1674 161
 << metal2 >>
-rect 666 531 718 537
-rect 346 457 398 463
+rect 698 531 750 537
+rect 362 457 414 463
 rect 26 383 78 389
 rect 26 161 78 331
 rect 26 103 78 109
-rect 266 309 318 315
-rect 266 161 318 257
-rect 346 235 398 405
-rect 346 177 398 183
-rect 506 383 558 389
-rect 506 235 558 331
-rect 506 177 558 183
-rect 586 309 638 315
-rect 266 103 318 109
-rect 586 161 638 257
-rect 666 235 718 479
-rect 1226 531 1278 537
-rect 746 457 798 463
-rect 746 309 798 405
-rect 986 383 1038 389
-rect 746 251 798 257
-rect 906 309 958 315
-rect 666 177 718 183
-rect 586 103 638 109
-rect 906 161 958 257
-rect 986 235 1038 331
-rect 1226 309 1278 479
-rect 1466 531 1518 537
-rect 1386 457 1438 463
-rect 1226 251 1278 257
-rect 1306 383 1358 389
-rect 986 177 1038 183
-rect 1306 235 1358 331
-rect 1386 309 1438 405
-rect 1386 251 1438 257
-rect 1306 177 1358 183
-rect 1466 235 1518 479
-rect 2026 531 2078 537
-rect 1706 457 1758 463
-rect 1466 177 1518 183
-rect 1546 309 1598 315
-rect 906 103 958 109
-rect 1546 161 1598 257
-rect 1706 309 1758 405
-rect 1706 251 1758 257
-rect 1786 383 1838 389
-rect 1786 235 1838 331
-rect 2026 309 2078 479
-rect 2346 531 2398 537
-rect 2026 251 2078 257
-rect 2106 383 2158 389
-rect 1786 177 1838 183
-rect 2106 235 2158 331
-rect 2106 177 2158 183
-rect 2266 383 2318 389
-rect 2266 235 2318 331
-rect 2346 309 2398 479
-rect 2346 251 2398 257
-rect 2266 177 2318 183
-rect 1546 103 1598 109
+rect 278 309 330 315
+rect 278 161 330 257
+rect 362 235 414 405
+rect 362 177 414 183
+rect 530 383 582 389
+rect 530 235 582 331
+rect 530 177 582 183
+rect 614 309 666 315
+rect 278 103 330 109
+rect 614 161 666 257
+rect 698 235 750 479
+rect 1286 531 1338 537
+rect 782 457 834 463
+rect 782 309 834 405
+rect 1034 383 1086 389
+rect 782 251 834 257
+rect 950 309 1002 315
+rect 698 177 750 183
+rect 614 103 666 109
+rect 950 161 1002 257
+rect 1034 235 1086 331
+rect 1286 309 1338 479
+rect 1538 531 1590 537
+rect 1454 457 1506 463
+rect 1286 251 1338 257
+rect 1370 383 1422 389
+rect 1034 177 1086 183
+rect 1370 235 1422 331
+rect 1454 309 1506 405
+rect 1454 251 1506 257
+rect 1370 177 1422 183
+rect 1538 235 1590 479
+rect 2126 531 2178 537
+rect 1790 457 1842 463
+rect 1538 177 1590 183
+rect 1622 309 1674 315
+rect 950 103 1002 109
+rect 1622 161 1674 257
+rect 1790 309 1842 405
+rect 1790 251 1842 257
+rect 1874 383 1926 389
+rect 1874 235 1926 331
+rect 2126 309 2178 479
+rect 2462 531 2514 537
+rect 2126 251 2178 257
+rect 2210 383 2262 389
+rect 1874 177 1926 183
+rect 2210 235 2262 331
+rect 2210 177 2262 183
+rect 2378 383 2430 389
+rect 2378 235 2430 331
+rect 2462 309 2514 479
+rect 2462 251 2514 257
+rect 2378 177 2430 183
+rect 1622 103 1674 109
 << labels >>
-rlabel metal1 106 177 158 315 0 CLK
+rlabel metal1 110 177 162 315 0 CLK
 port 1 nsew clock input
-rlabel metal1 532 343 692 371 0 D
+rlabel metal1 556 343 724 371 0 D
 port 2 nsew signal input
-rlabel metal1 2309 325 2318 331 0 Q
+rlabel metal1 2421 325 2430 331 0 Q
 port 3 nsew signal output
-rlabel metal1 309 254 315 257 0 CKB
-rlabel metal1 789 254 795 257 0 CKP
-rlabel metal1 1069 254 1115 312 0 m2
-rlabel metal1 1269 254 1275 257 0 m1
-rlabel metal1 1869 254 1915 312 0 s2
-rlabel metal1 2069 254 2075 257 0 s1
-rlabel metal1 1629 180 1675 238 0 s3
-rlabel metal1 829 180 875 238 0 m3
-rlabel metal1 0 -48 2592 48 0 VGND
+rlabel metal1 321 254 327 257 0 CKB
+rlabel metal1 825 254 831 257 0 CKP
+rlabel metal1 1121 254 1167 312 0 m2
+rlabel metal1 1329 254 1335 257 0 m1
+rlabel metal1 1961 254 2007 312 0 s2
+rlabel metal1 2169 254 2175 257 0 s1
+rlabel metal1 869 180 915 238 0 m3
+rlabel metal1 1709 180 1755 238 0 s3
+rlabel metal1 0 -48 2688 48 0 VGND
 port 4 nsew ground bidirectional
-rlabel metal1 0 618 2592 714 0 VPWR
+rlabel metal1 0 618 2688 714 0 VPWR
 port 5 nsew power bidirectional
-rlabel nwell 0 617 2592 666 0 VPB
+rlabel nwell 0 617 2688 666 0 VPB
 port 6 nsew power bidirectional
-rlabel pwell 0 0 2592 49 0 VNB
+rlabel pwell 0 0 2688 49 0 VNB
 port 7 nsew ground bidirectional
 << properties >>
-string FIXED_BBOX 0 0 2592 666
-string MASKHINTS_NPC 0 246 2592 320
-string MASKHINTS_NSDM 0 54 2592 254
-string MASKHINTS_PSDM 0 334 2592 610
+string FIXED_BBOX 0 0 2688 666
+string MASKHINTS_NPC 0 246 2688 320
+string MASKHINTS_NSDM 0 54 2688 254
+string MASKHINTS_PSDM 0 334 2688 610
 string us_drive 1
 string us_function msdff
 string us_template hs333

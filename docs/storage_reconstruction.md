@@ -96,7 +96,8 @@ margin runs are the measurement).
 * **Output**: C-element on X1 and X3 ("since nodes X1 and X3 are both 0, Q is pulled up"),
   two series PMOS and two series NMOS. The late input X3 sits next to the rails.
 
-Count: 3 + 3 + 3 (TSPC) + 8 (DICE) + 1 (M18) + 4 (C-element) = **22**, as Table 4.1.
+Count: 3 + 3 + 3 (TSPC) + 8 (DICE) + 1 (M18) + 4 (C-element) = **22**, as Table 4.1; the laid-out
+cell has **23** (M23, below).
 
 ### Devices
 
@@ -106,11 +107,11 @@ Count: 3 + 3 + 3 (TSPC) + 8 (DICE) + 1 (M18) + 4 (C-element) = **22**, as Table 
 | M2 | pfet | 1 × 1 | X / CLK / n1 | stage 1 pull-up, clock: X = !D while CLK=0 | - |
 | M3 | nfet | 0.42 × 1 | X / D / VGND | stage 1 pull-down, data | - |
 | M4 | pfet | 1.12 × 1 | Y / CLK / VPWR | stage 2 precharge of Y while CLK=0 | - |
-| M5 | nfet | 0.74 × 1 | Y / X / n2 | stage 2 evaluate, X | - |
-| M6 | nfet | 0.74 × 1 | n2 / CLK / VGND | stage 2 evaluate, clock | - |
+| M5 | nfet | 0.74 × 2 | Y / X / n2 | stage 2 evaluate, X (2 fingers since layout: hold time at ss, see below) | - |
+| M6 | nfet | 0.74 × 2 | n2 / CLK / VGND | stage 2 evaluate, clock (2 fingers since layout) | - |
 | M7 | pfet | 1.12 × 3 | X1 / Y / VPWR | write 0: pulls X1 up when Y=0 | M7 |
-| M8 | nfet | 0.74 × 2 | n3 / CLK / VGND | write 1: clock foot of the X1 pull-down | M8 |
-| M9 | nfet | 0.74 × 2 | X1 / Y / n3 | write 1: pulls X1 down when Y=1, CLK=1 | - |
+| M8 | nfet | 0.74 × 3 | n3 / CLK / VGND | write 1: clock foot of the X1 pull-down (3 fingers since layout) | M8 |
+| M9 | nfet | 0.74 × 3 | X1 / Y / n3 | write 1: pulls X1 down when Y=1, CLK=1 (3 fingers since layout) | - |
 | M10 | pfet | 0.42 × 1 | X1 / X0 / VPWR | DICE: X1 pull-up (gate X0) | - |
 | M11 | nfet | 0.42 × 1 | X1 / X2 / VGND | DICE: X1 pull-down (gate X2), keeper against write 0 | M11 |
 | M12 | pfet | 0.42 × 1 | X0 / X3 / VPWR | DICE: X0 pull-up (gate X3) | - |
@@ -124,6 +125,7 @@ Count: 3 + 3 + 3 (TSPC) + 8 (DICE) + 1 (M18) + 4 (C-element) = **22**, as Table 
 | M20 | pfet | 1.12 × 2 | Q / X3 / n4 | C-element pull-up, X3 | - |
 | M21 | nfet | 0.74 × 2 | Q / X1 / n5 | C-element pull-down, X1 | - |
 | M22 | nfet | 0.74 × 2 | n5 / X3 / VGND | C-element pull-down, X3 (at the rail: X3 is the late input) | - |
+| M23 | pfet | 1.12 × 1 | X3 / Y / VPWR | write 0 into X3 directly (added with the layout: 23 devices, see below) | - |
 
 ### Sizing and write-ability
 
@@ -407,10 +409,14 @@ The storage cells are painted from a column list in `us/cells.tcl`: node columns
 with a device on one side only breaks the other side's diffusion. NMOS hang from
 `n_top`, PMOS stand on `p_bot`, implants, npc and rails as in every hs333 cell; each gate
 has its own poly pad and polycont in the pad row. Node columns and gate columns sit
-0.40 µm apart (met2 riser width + met2.2), so any column can carry a met2 riser.
+0.42 µm apart (a via2 landing beside a neighbour's met2 riser), so any column can carry
+a riser.
 
-Routing (`us::fl::route`): each net gets one horizontal met1 trunk on one of six tracks
-(two over the NMOS, one through the gate pads, three over the PMOS, 0.37 µm apart);
+Routing (`us::fl::route`): each net gets a horizontal trunk, in met1 on one of six tracks
+(two over the NMOS, one through the gate pads, three over the PMOS, 0.37 µm apart) or in
+met3 on one of five tracks (0.63 µm apart, half of met3.2 inside the row edge); nets
+longer than 3 µm try met3 first, and a net that fits no single trunk is split at one of
+its terminals into two (recursively);
 terminals on the trunk's own level drop an mcon on it, the others land on a track of
 their own level and rise to the trunk in met2 (or, between neighbouring tracks, by one
 met1 bar). Every gate pad is reserved first; nets are routed longest first and the nets
@@ -420,14 +426,42 @@ extraction keeps them (the strike bench addresses them by name).
 
 | cell | state | width | area | vs dfxtp_1 (8.16 × 3.33 = 27.2 µm²) |
 |---|---|---|---|---|
-| msdff_1 | signed off in make test (DRC Magic/KLayout 0, LVS, tie, extracted func tt/ss, XOR, LEF) | 12.96 µm (27 sites) | 43.2 µm² | 1.59 × |
-| dice_tspc_1 | column list written (four DICE clusters, X1 left end, X3 right end); router fails on CLK, X0, Y, n5 at 23 µm | - | - | - |
+| msdff_1 | signed off in make test (DRC Magic/KLayout 0, LVS, tie, extracted func tt/ss, XOR, LEF) | 13.44 µm (28 sites) | 44.8 µm² | 1.65 × |
+| dice_tspc_1 | signed off in make test (same checks); 23 devices, see below | 28.32 µm (59 sites) | 94.3 µm² | 3.47 × |
 | cpser_1 | no column list yet | - | - | - |
 
 msdff_1 extracted (C parasitics), 40 random bits, 5 inv_1 loads: tt clk-Q rise/fall
-270/232 ps, 85.6 fJ per cycle at 500 MHz; ss 390/344 ps (pre-layout tt 166/155 ps: the
+271/233 ps, 85.8 fJ per cycle at 500 MHz; ss 392/346 ps (pre-layout tt 166/155 ps: the
 0.40 µm column grid and met2 risers cost both area and wire capacitance).
 
-What the router needs for the DICE: more trunk capacity than the five met1 tracks
-left by the landing pads (five nets span nearly the whole cell). Next step: met3 trunks
-(four tracks at 0.66 µm pitch between the rails) or two trunks per net.
+The cells use met2 and met3 inside (LEF obstructions); the block router keeps met4/met5 and
+the free met2/met3 tracks.
+
+### dice_tspc_1 after extraction: what the layout changed (trap a, continued)
+
+With the 22-device sizing the extracted cell (junction and wire capacitance) failed the
+functional bench: at tt every 1→0 write missed the 0.3 T window (clk-Q fall 687 ps), at
+ss the write of 0 did not complete at all. Probing the write of 0 (ss): X1 rises through
+M7 in time, but X3 can only rise through the NMOS pass M18 to VDD − Vt (~0.8 V at ss);
+X2 then falls only through M15 with that weak X3 on its gate, and M16 finishes X3 only
+after X2 has fallen. Widening M15/M18/M13/M7 gained < 100 ps each. The fix is one device:
+**M23, a PMOS X3 ← VPWR with gate Y**, the twin of M7 for X3, so both DICE nodes of the
+pair are written with full swing. It is off while Y = 1 (precharge, and every write of 1),
+so it never fights the write of 1; during CLK = 1 X1 and X3 are joined by M18 anyway, so a
+disturbed Y already reached both nodes before M23 (no new single-node weakness).
+Then at ss the write of 1 was late (Y couples down through the wider write PMOS gates;
+clk-Q rise > 600 ps): M8/M9 3 fingers each. Last, with a distractor on D 0.1 T after the
+edge the ss write of 0 was cut short (TSPC: Y must finish evaluating before X moves — a
+hold-time limit): M5/M6 2 fingers each. Each change was first tried on the extracted
+netlist with parallel devices added, then made in the schematic and the layout.
+
+| dice_tspc_1, extracted, 2 ns, 5 inv_1 | clk-Q rise | clk-Q fall | energy/cycle |
+|---|---|---|---|
+| tt | 260 ps | 314 ps | 143 fJ |
+| ss | 400 ps | 459 ps | 117 fJ |
+
+Layout: 28.32 µm (59 sites), 94.3 µm², 3.47 × dfxtp_1. Drain x positions per net are
+written by the painter (build/cells/us_hs333__dice_tspc_1/drains.txt); nearest drains of
+the pairs that hold the same value: X0/X2 10.08 µm; X1/X3 8.40 µm between the storage
+devices, but 0.84 µm across the equalizer M18 itself, whose two diffusions are X1 and X3
+by construction (the thesis's circuit, not the placement).
