@@ -245,16 +245,16 @@ proc us::dice_tspc_draw {d} {
 proc us::cpser_defaults {} { return {1 {}} }
 proc us::cpser_draw {d} {
     flop_cells {
-        {VGND -} {CLK 0.64 0} {a4 -} {X 0.64 0} {Y1 -} {Y0 0.42 0} {VGND -} {- 0 0}
-        {- VPWR} {Y 0 1.12} {- Y1} {Y 0 1.12} {- VPWR} {Y2 0 0.42} {- Y1} {- 0 0}
+        {VGND -} {CLK 0.64 0} {a4 -} {X 0.64 0} {Y1 -} {Y0 0.42 0}
+        {VGND VPWR} {Y 0 1.12} {- Y1} {Y 0 1.12} {- VPWR} {Y2 0 0.42} {- Y1} {- 0 0}
         {- VPWR} {Y3 0 0.42} {Y0 Y0} {Y1 0.42 0} {VGND -} {- 0 0}
-        {CLKB CLKB} {CLK 0.42 0.55} {VGND VPWR} {CLK 0 0.84} {- a1} {D 0 0.84} {- X} {- 0 0}
-        {VGND -} {CLKB 0.42 0} {a2 -} {D 0.42 0} {X -} {- 0 0}
+        {CLKB CLKB} {CLK 0.42 0.55} {VGND VPWR} {CLK 0 0.84} {- a1} {D 0 0.84}
+        {VGND X} {CLKB 0.42 0} {a2 -} {D 0.42 0} {X -} {- 0 0}
         {XB XB} {X 0.42 0.42} {VGND VPWR} {- 0 0}
-        {CLKB -} {XB 0.74 0} {Y Y} {CLK 0 0.42} {- VPWR} {- 0 0}
-        {- VPWR} {Y0 0 1.12} {Q Q} {Y2 0.74 0} {VGND -} {- 0 0}
-        {- VPWR} {Y3 0 0.42} {Y2 Y2} {Y1 0.42 0} {VGND -} {- 0 0}
-        {VGND -} {CLK 0.74 0} {a3 -} {X 0.74 0} {Y3 -} {Y2 0.42 0} {VGND -} {- 0 0}
-        {- VPWR} {Y 0 1.12} {- Y3} {Y0 0 0.42} {- VPWR}
+        {CLKB -} {XB 0.74 0} {Y Y} {CLK 0 0.42}
+        {- VPWR} {Y0 0 1.12} {Q Q} {Y2 0.74 0}
+        {VGND VPWR} {Y3 0 0.42} {Y2 Y2} {Y1 0.42 0}
+        {VGND -} {CLK 0.74 0} {a3 -} {X 0.74 0} {Y3 -} {Y2 0.42 0}
+        {VGND VPWR} {Y 0 1.12} {- Y3} {Y0 0 0.42} {- VPWR}
     } {{CLK input clock} {D input signal} {Q output signal}}
 }
