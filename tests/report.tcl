@@ -80,6 +80,15 @@ foreach d {drc lvs lef sim xor bridge} {
 puts $o "Bad input: [first $t/badinput.txt]"
 puts $o "Liberty: [first $t/lib_equal.txt]"
 if {![string match "PASS*" [first $t/lib_equal.txt]]} { set bad 1 }
+puts $o "Storage cells (tests/ff_hard.sh):"
+if {[file exists $t/ff_hard.txt]} {
+    set h [open $t/ff_hard.txt]
+    foreach l [lrange [split [string trim [read $h]] \n] 1 end] {
+        if {![string match "PASS*" $l]} { set bad 1 }
+        puts $o "  [string range $l 0 160]"
+    }
+    close $h
+} else { set bad 1; puts $o "  - (not run)" }
 puts $o "Liberty checks (tests/libcheck.tcl):"
 if {[file exists $t/libcheck.txt]} {
     set h [open $t/libcheck.txt]

@@ -126,6 +126,14 @@ $(T)/libcheck.txt: $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v
 	tclsh tests/libcheck.tcl $@ >$(T)/libcheck.log 2>&1 || { cat $@; exit 1; }
 RESULTS += $(T)/libcheck.txt
 
+# storage cells: hardness assertion (a strike charge dice_tspc_1 survives on
+# every node and msdff_1 does not) and the damaged dice_tspc_1 copies
+$(T)/ff_hard.txt: $(call STAMPN,$(LIB)__dice_tspc_1) $(call STAMPN,$(LIB)__msdff_1) \
+                  $(B)/cells/$(LIB)__dice_tspc_1/sch.spice tests/ff_hard.sh tests/lvs.sh \
+                  tests/benches/ff_func.py tests/benches/ff_tb.sp.in
+	tests/ff_hard.sh $@ >/dev/null || { cat $@; exit 1; }
+RESULTS += $(T)/ff_hard.txt
+
 $(T)/badinput.txt: $(PKG) tests/badinput.sh scripts/cell.tcl
 	@mkdir -p $(dir $@)
 	tests/badinput.sh $@ || { cat $@; exit 1; }

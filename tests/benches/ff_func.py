@@ -2,7 +2,7 @@
 """Pre-layout flip-flop benches on the schematic netlist (ngspice shared library,
 models loaded once per run).
 
-    python3 tests/benches/ff_func.py CELL CORNER [--netlist F] [--period T] [--qmax FC] [--out DIR] TEST...
+    python3 tests/benches/ff_func.py CELL CORNER [--netlist F] [--period T] [--qmax FC] [--fixed] [--out DIR] TEST...
 
 CELL    dice_tspc_1 | cpser_1 | msdff_1      (netlisted from cells/CELL/*.sch unless --netlist)
 CORNER  tt (tt models, 1.80 V, 25 C) | ss (ss models, 1.60 V, 100 C)
@@ -11,6 +11,7 @@ TEST    func    random sequence of NBITS clocked bits with distractor pulses on 
         strike  charge injected into each storage node, both stored values, both clock
                 phases; critical charge bisected to 1 %
         margin  keeper widths scaled up by kkeep until a write fails
+        (--fixed: strike only at --qmax, report FLIP or no flip, no bisection)
 Results: DIR/<cell>_<corner>_<test>.txt (DIR default build/ff); exit 1 if func fails.
 """
 import ctypes, ctypes.util, os, random, re, subprocess, sys
@@ -33,6 +34,7 @@ T = 2e-9                      # functional clock period (--period); Q must settl
 TEDGE = 50e-12                # CLK / D transition time
 LO, HI = 0.2, 0.8             # logic thresholds, fraction of VDD
 QMAX = 100.0                  # largest strike charge tried (fC, --qmax)
+FIXED = False                 # --fixed: strike at QMAX only, no bisection
 
 
 class Ngspice:
@@ -297,6 +299,10 @@ class Bench:
                         rows.append('D=%d CLK=%s node %-3s %s  no flip at %.0f fC  (Q disturbed by %.2f V)' % (
                             val, '1' if phase == 'hi' else '0', node, kind, QMAX, self.qglitch(w, ref, t0, tchk)))
                         continue
+                    if FIXED:
+                        rows.append('D=%d CLK=%s node %-3s %s  FLIP at %.0f fC' % (
+                            val, '1' if phase == 'hi' else '0', node, kind, QMAX))
+                        continue
                     lo, hi = 0.0, QMAX
                     qq = 1.0           # bracket from below by doubling
                     while qq < QMAX:
@@ -383,6 +389,9 @@ def main(argv):
         elif a == '--qmax':
             global QMAX
             QMAX = float(next(it))
+        elif a == '--fixed':
+            global FIXED
+            FIXED = True
         elif a == '--out':
             outdir = os.path.abspath(next(it))
         else:
@@ -398,6 +407,8 @@ def main(argv):
         tag += '_T%gns' % (T * 1e9)
     if QMAX != 100.0:
         tag += '_q%g' % QMAX
+    if FIXED:
+        tag += '_fixed'
     # own scratch directory per invocation, so that runs in parallel do not share decks
     scratch = os.path.join(outdir, '%s_%s_%s' % (tag, corner, '-'.join(tests)))
     os.makedirs(scratch, exist_ok=True)
