@@ -17,7 +17,7 @@ CELLS := tap_1 fill_1 fill_2 fill_4 fill_8 decap_4 decap_8 conb_1 \
 NAMES := $(addprefix $(LIB)__,$(CELLS))
 # storage cells (issue 6): signed off like the row cells, functional test on
 # the extraction instead of the combinational one; not yet characterized
-FLOPS  := msdff_1 dice_tspc_1
+FLOPS  := msdff_1 dice_tspc_1 cpser_1
 FNAMES := $(addprefix $(LIB)__,$(FLOPS))
 # "dice_tspc_1" -> "dice_tspc 1": function and drive for us::cell
 fd = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(1)) $(lastword $(subst _, ,$(1)))

@@ -247,14 +247,14 @@ proc us::cpser_draw {d} {
     flop_cells {
         {VGND -} {CLK 0.64 0} {a4 -} {X 0.64 0} {Y1 -} {Y0 0.42 0}
         {VGND VPWR} {Y 0 1.12} {- Y1} {Y 0 1.12} {- VPWR} {Y2 0 0.42} {- Y1} {- 0 0}
-        {- VPWR} {Y3 0 0.42} {Y0 Y0} {Y1 0.42 0} {VGND -} {- 0 0}
-        {CLKB CLKB} {CLK 0.42 0.55} {VGND VPWR} {CLK 0 0.84} {- a1} {D 0 0.84}
+        {- VPWR} {Y3 0 0.84} {Y0 Y0} {Y1 0.74 0} {VGND -} {- 0 0}
+        {CLKB CLKB} {CLK 0.74 0.55} {VGND VPWR} {CLK 0 0.84} {- a1} {D 0 0.84}
         {VGND X} {CLKB 0.42 0} {a2 -} {D 0.42 0} {X -} {- 0 0}
         {XB XB} {X 0.42 0.42} {VGND VPWR} {- 0 0}
-        {CLKB -} {XB 0.74 0} {Y Y} {CLK 0 0.42}
-        {- VPWR} {Y0 0 1.12} {Q Q} {Y2 0.74 0}
-        {VGND VPWR} {Y3 0 0.42} {Y2 Y2} {Y1 0.42 0}
+        {CLKB -} {XB 0.74 0} {Y Y} {CLK 0 0.42} {CLKB VPWR} {XB 0.74 0} {Y -} {- 0 0}
+        {- VPWR} {Y0 0 1.12} {Q Q} {Y2 0.74 0} {VGND -} {Y2 0.74 0} {Q Q} {Y0 0 1.12} {- VPWR}
+        {Y3 0 0.84} {Y2 Y2} {Y1 0.74 0}
         {VGND -} {CLK 0.74 0} {a3 -} {X 0.74 0} {Y3 -} {Y2 0.42 0}
-        {VGND VPWR} {Y 0 1.12} {- Y3} {Y0 0 0.42} {- VPWR}
+        {VGND VPWR} {Y 0 1.12} {- Y3} {Y 0 1.12} {- VPWR} {Y0 0 0.42} {- Y3}
     } {{CLK input clock} {D input signal} {Q output signal}}
 }

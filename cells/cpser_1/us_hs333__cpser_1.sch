@@ -67,7 +67,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M5
 L=0.15
 W=0.74
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -119,7 +119,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 250 0 0 {name=M6
 L=0.15
 W=1.12
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -247,7 +247,7 @@ C {devices/lab_pin.sym} 980 500 2 0 {name=l_M15_G sig_type=std_logic lab=Y0}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l_M15_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=M16
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} -20 750 2 0 {name=l_M16_G sig_type=std_logic lab=Y3}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l_M16_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 750 0 0 {name=M17
 L=0.15
-W=0.42
+W=0.74
 nf=1
 mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 180 750 2 0 {name=l_M17_G sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l_M17_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 750 0 0 {name=M18
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 380 750 2 0 {name=l_M18_G sig_type=std_logic lab=Y3}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l_M18_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=M19
 L=0.15
-W=0.42
+W=0.74
 nf=1
 mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
@@ -301,7 +301,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 800 750 0 0 {name=M20
 L=0.15
 W=1.12
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -314,7 +314,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M21
 L=0.15
 W=0.74
 nf=1
-mult=1
+mult=2
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -338,7 +338,7 @@ C {devices/lab_pin.sym} -20 1000 2 0 {name=l_M22_G sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l_M22_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M23
 L=0.15
-W=0.42
+W=0.74
 nf=1
 mult=1
 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0

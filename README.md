@@ -57,10 +57,12 @@ beside the kit: [reports/family_vs_kit.txt](reports/family_vs_kit.txt).
 Liberty (`lib/us_hs333__tt_025C_1v80.lib`, `lib/us_hs333__ss_100C_1v60.lib`) is
 characterized by the build from the extracted cells in ngspice (`us/char.tcl`,
 `scripts/char.tcl`; 7×7 NLDM tables, index points in `us::charcfg`).
-`tests/libcheck.tcl` checks it (OpenSTA read and path, re-simulation of arcs,
-a damaged copy, determinism, bad input, ss slower than tt); it is not yet part
-of `make test` because the ss-slower check fails on 50 of 3724 table entries
-(see issue 5).
+`tests/libcheck.tcl` checks it in `make test`: OpenSTA reads both files and
+reports a path, arcs re-simulated at grid and off-grid points, a halved delay
+caught, ss slower than tt for every arc, bad input refused, determinism.
+`make charlib` (about 12 min, not part of `make test`) characterizes inv_1 and
+buf_4 again with CharLib (PyPI, in a venv under build/) and puts both, and our
+delays beside the kit's, in [reports/charlib_vs_us.txt](reports/charlib_vs_us.txt).
 
 An OpenROAD-flow-scripts platform for the library is in `flow/platform/us_hs333`;
 `make test` places and routes `tests/cases/block` (313 cells of every row cell)
@@ -68,14 +70,30 @@ with it and signs off the routed GDS (Magic DRC, KLayout deck, netgen LVS).
 `make compare-block` runs the same netlist on the kit's cells through the stock
 sky130hs platform and writes [reports/block_vs_kit.txt](reports/block_vs_kit.txt).
 
-The storage cells are not in the library yet: their reconstructed schematics
-and pre-layout simulations are in `cells/{dice_tspc_1,cpser_1,msdff_1}` and
-[docs/storage_reconstruction.md](docs/storage_reconstruction.md).
+Storage cells (positive-edge D flip-flops, `CLK D Q`), painted by
+`us::flop_cells` (`us/flop.tcl`: a column painter and a small met1/met2/met3
+router) from the column lists in `us/cells.tcl`:
+
+| cell | what | devices | sites | state |
+|---|---|---|---|---|
+| us_hs333__msdff_1 | transmission-gate master-slave (reference) | 22 | 28 | signed off in `make test` |
+| us_hs333__dice_tspc_1 | TSPC input stage, DICE storage (hardened) | 23 | 59 | signed off in `make test` |
+| us_hs333__cpser_1 | clocked precharge, SERS storage (hardened) | 26 | 61 | signed off in `make test` |
+
+Their sign-off is that of every cell, with the extracted-netlist check being
+the functional bench (`tests/benches/ff_func.py`: 40 random bits at 2 ns, Q
+checked every cycle, tt and ss); `tests/ff_hard.sh` adds the strike assertion
+(20 fC on any one storage node: dice_tspc_1 holds, msdff_1 flips) and two
+damaged copies (D/CLK swapped; a DICE cross-coupling gate cut). Reconstruction
+of the circuits from the thesis, sizing and measured figures:
+[docs/storage_reconstruction.md](docs/storage_reconstruction.md). They have no
+Liberty yet.
 
 ## Layout of the repository
 
     us/            the package: template.tcl (all figures), paint.tcl (painter procs),
-                   cells.tcl (one generator per function), arrange.tcl (rows for sign-off),
+                   cells.tcl (one generator per function), flop.tcl (column painter and
+                   router of the storage cells), arrange.tcl (rows for sign-off),
                    views.tcl (LEF and Verilog writers), us.tcl (us::cell)
     cells/         one folder per cell: .sch .sym .mag .lef .v
     scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers

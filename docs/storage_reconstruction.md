@@ -428,7 +428,7 @@ extraction keeps them (the strike bench addresses them by name).
 |---|---|---|---|---|
 | msdff_1 | signed off in make test (DRC Magic/KLayout 0, LVS, tie, extracted func tt/ss, XOR, LEF) | 13.44 µm (28 sites) | 44.8 µm² | 1.65 × |
 | dice_tspc_1 | signed off in make test (same checks); 23 devices, see below | 28.32 µm (59 sites) | 94.3 µm² | 3.47 × |
-| cpser_1 | no column list yet | - | - | - |
+| cpser_1 | signed off in make test (same checks); 26 devices, resized after extraction (below) | 29.28 µm (61 sites) | 97.5 µm² | 3.58 × |
 
 msdff_1 extracted (C parasitics), 40 random bits, 5 inv_1 loads: tt clk-Q rise/fall
 271/233 ps, 85.8 fJ per cycle at 500 MHz; ss 392/346 ps (pre-layout tt 166/155 ps: the
@@ -465,3 +465,23 @@ written by the painter (build/cells/us_hs333__dice_tspc_1/drains.txt); nearest d
 the pairs that hold the same value: X0/X2 10.08 µm; X1/X3 8.40 µm between the storage
 devices, but 0.84 µm across the equalizer M18 itself, whose two diffusions are X1 and X3
 by construction (the thesis's circuit, not the placement).
+
+### cpser_1 after extraction
+
+The first layout (24.96 µm) passed at tt but missed the 0.3 T window at ss (write of 1:
+clk-Q rise > 600 ps; write of 0 then 550 ps). Probed on the extraction (ss, write of 1):
+Y falls 230 ps after CLK because M5 discharges Y into CLKB, which only falls when the
+clock inverter (M23, 0.42) has switched; Y1 and Y3 follow, and Y0/Y2 only through the
+0.42 µm cross-coupled devices. Changes, each tried first as parallel devices on the
+extraction: M23 0.42 → 0.74; M17/M19 (N) 0.42 → 0.74 and M16/M18 (P) 0.42 → 0.84 (they
+carry the write from Y1/Y3 to Y0/Y2); M5, M6, M20, M21 two fingers each. Width 29.28 µm
+is the most the cell can have without its own tap (LU.2/LU.3: 15 µm from the taps of the
+row; the sign-off arrangements tap both sides only).
+
+| cpser_1, extracted, 2 ns, 5 inv_1 | clk-Q rise | clk-Q fall | energy/cycle |
+|---|---|---|---|
+| tt | 340 ps | 311 ps | 154 fJ |
+| ss | 506 ps | 523 ps | 123 fJ |
+
+Nearest drains of the SERS pairs (x): Y0/Y2 15.96 µm, Y1/Y3 20.16 µm (the sign-off report
+prints them from the painter's drains.txt).
