@@ -21,7 +21,10 @@ foreach c [concat $tap $cells] { addpath [file join $out cells $c] }
 # li.3 allows.  The cell is changed in memory, never saved.
 if {[info exists env(US_DAMAGE)] && $env(US_DAMAGE) eq "li_spacing"} {
     set c [lindex $cells 0]
-    load $c
+    # from a private copy: Magic locks a .mag another process has open, and
+    # a locked cell is read-only (the damage would silently not be painted)
+    file copy -force [file join $out cells $c $c.mag] $dir
+    load [file join $dir $c]
     us::grid_init
     set x [expr {[us::T diff_edge] + [us::T diff_enc] + [us::T cont] + [us::T li_sp] - 0.02}]
     us::p locali $x 1.9 [expr {$x + 0.2}] 2.2

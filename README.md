@@ -26,6 +26,7 @@ report) into the tree; `make test` fails if a committed view differs.
     % us::cell inv 1          ;# paints, saves, writes GDS, extracts, writes LEF and Verilog
     % us::cell tap
     % us::cell fill 4
+    % us::cell dice_tspc 1    ;# storage cells: msdff 1, dice_tspc 1, cpser 1
 
 Output goes to `build/` of the repository (`set us::outdir DIR` to change it).
 An unknown template, cell or drive is refused with an error before anything is
