@@ -23,7 +23,7 @@ FNAMES := $(addprefix $(LIB)__,$(FLOPS))
 fd = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(1)) $(lastword $(subst _, ,$(1)))
 STAMP  = $(B)/cells/$(1)/.done
 
-.PHONY: all test update clean check-env charlib
+.PHONY: all test update clean check-env charlib compare-ff
 # a check that fails leaves no result file behind, so the next run repeats it
 .DELETE_ON_ERROR:
 # cells whose Verilog carries a specify block with delays measured at tt
@@ -112,6 +112,15 @@ test: all $(B)/reports/signoff.txt $(B)/reports/family_vs_kit.txt
 # a measurement, not part of make test)
 charlib: all
 	tests/charlib/run.sh
+
+# our flip-flops beside the kit's dfxtp_1 (extracted from the kit GDS into
+# build/kit for the comparison only): reports/ff_vs_dfxtp.txt
+$(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice: scripts/kit_extract.tcl
+	@mkdir -p $(dir $@)
+	cd $(dir $@) && US_KITCELL=sky130_fd_sc_hs__dfxtp_1 $(MAGIC) $(ROOT)/scripts/kit_extract.tcl >kit_extract.log 2>&1
+	@test -s $@
+compare-ff: $(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice $(foreach n,$(FNAMES),$(call STAMP,$(n))) tests/ff_compare.sh
+	tests/ff_compare.sh reports/ff_vs_dfxtp.txt
 
 clean:
 	rm -rf $(B)

@@ -27,6 +27,9 @@ CELLS = {
     'dice_tspc_1': dict(nodes=['X0', 'X1', 'X2', 'X3'], keepers=['XM10', 'XM11', 'XM16', 'XM17']),
     'cpser_1': dict(nodes=['Y0', 'Y1', 'Y2', 'Y3'], keepers=['XM12', 'XM13', 'XM14', 'XM15']),
     'msdff_1': dict(nodes=['m1', 'm2', 'm3', 's1', 's2', 's3'], keepers=['XM9', 'XM10', 'XM17', 'XM18']),
+    # the kit's sky130_fd_sc_hs__dfxtp_1 extracted from its GDS into build/ (comparison
+    # only, --netlist required): its internal nodes carry no names, so func only
+    'dfxtp_1': dict(nodes=[], keepers=[]),
 }
 TR, TF = 5e-12, 50e-12        # strike pulse time constants
 NBITS, SEED = 40, 6           # functional run: bits, random seed
