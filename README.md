@@ -86,6 +86,9 @@ the functional bench (`tests/benches/ff_func.py`: 40 random bits at 2 ns, Q
 checked every cycle, tt and ss); `tests/ff_hard.sh` adds the strike assertion
 (20 fC on any one storage node: dice_tspc_1 holds, msdff_1 flips) and two
 damaged copies (D/CLK swapped; a DICE cross-coupling gate cut). Reconstruction
+`make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
+the comparison only) and runs all four through the same bench:
+[reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt). Reconstruction
 of the circuits from the thesis, sizing and measured figures:
 [docs/storage_reconstruction.md](docs/storage_reconstruction.md). They have no
 Liberty yet.
