@@ -11,7 +11,10 @@
 # Nodes on VGND/VPWR go to the rails in li1; every other terminal gets an
 # mcon onto a met1 track of its side (N tracks under the pad row, P tracks
 # over it, the gate track through the pads), and us::fl::route joins the
-# terminals of each net with a met1 trunk on one track and met2 risers.
+# terminals of each net with a trunk (met1 or met3) and met2 risers.
+# Debugging only: US_ROUTE_DEBUG=1 prints why the last order failed,
+# US_ROUTE_TRIES=n changes the number of orders tried (default 200; the
+# committed layouts are made with the default).
 
 namespace eval us::fl {
     variable shapes {}   ;# {net layer x1 y1 x2 y2} committed so far
@@ -86,7 +89,6 @@ proc us::fl::clash {net layer r} {
     return 0
 }
 
-proc us::fig_pp {} { return [us::fl::fig padpitch] }
 proc us::fl::rect_c {xc yc w h} {
     return [list [us::g [expr {$xc - $w/2.0}]] [us::g [expr {$yc - $h/2.0}]] \
                  [us::g [expr {$xc + $w/2.0}]] [us::g [expr {$yc + $h/2.0}]]]
@@ -329,7 +331,7 @@ proc us::flop_cells {cols pins} {
             set p [expr {max($p, 2 * $::us::fl::riser_gap)}]
             set xg [expr {$x + $p / 2.0}]
             if {[llength $gates]} {
-                set short [expr {[fig_pp] - ($xg - [lindex $gates end 0])}]
+                set short [expr {[us::fl::fig padpitch] - ($xg - [lindex $gates end 0])}]
                 if {$short > 0} {
                     set xg [expr {$xg + $short}]; set p [expr {$p + $short}]
                 }
