@@ -21,11 +21,15 @@ namespace eval us {
         clkinv {ports {input A output Y} body {  assign Y = ~A;\n}}
         buf    {ports {input A output X} body {  assign X = A;\n}}
         clkbuf {ports {input A output X} body {  assign X = A;\n}}
-        msdff     {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
-        dice_tspc {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
-        cpser     {ports {input CLK input D output Q} body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
     }
 }
+
+# every flip-flop has the same Verilog behaviour: a positive-edge D flip-flop
+foreach fn {msdff dice_tspc cpser} {
+    dict set us::vmodel $fn {ports {input CLK input D output Q}
+                             body {  reg q;\n  always @(posedge CLK) q <= D;\n  assign Q = q;\n}}
+}
+unset fn
 
 # Write <name>.lef and <name>.v into the current folder for the loaded cell.
 proc us::views {name {delays {}}} {
