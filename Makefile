@@ -16,7 +16,8 @@ CELLS := tap_1 fill_1 fill_2 fill_4 fill_8 decap_4 decap_8 conb_1 \
          clkinv_2 clkinv_4 clkinv_8 clkbuf_1 clkbuf_2 clkbuf_4 clkbuf_8 clkbuf_16
 NAMES := $(addprefix $(LIB)__,$(CELLS))
 # storage cells (issue 6): signed off like the row cells, functional test on
-# the extraction instead of the combinational one; not yet characterized
+# the extraction instead of the combinational one; characterized (clock-to-Q,
+# setup/hold) into the same Liberty files
 FLOPS  := msdff_1 dice_tspc_1 cpser_1
 FNAMES := $(addprefix $(LIB)__,$(FLOPS))
 # "dice_tspc_1" -> "dice_tspc 1": function and drive for us::cell
@@ -28,7 +29,7 @@ STAMP  = $(B)/cells/$(1)/.done
 .DELETE_ON_ERROR:
 # cells whose Verilog carries a specify block with delays measured at tt
 ARCS  := $(filter $(LIB)__inv_% $(LIB)__buf_% $(LIB)__clkinv_% $(LIB)__clkbuf_%,$(NAMES))
-all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS),$(B)/cells/$(n)/.specify) \
+all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS) $(FNAMES),$(B)/cells/$(n)/.specify) \
      $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES) $(FNAMES),$(B)/png/$(n).png) \
      $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib
 
@@ -46,6 +47,13 @@ $(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl
 $(B)/cells/%/.specify: $(B)/test/%/sim_tt.txt scripts/specify.tcl us/views.tcl
 	tclsh scripts/specify.tcl $(B)/cells/$* $* $(word 1,$(subst _, ,$(patsubst $(LIB)__%,%,$*))) $<
 	@touch $@
+# flip-flops: clock-to-Q, setup and hold from their tt characterization
+define FF_SPECIFY
+$(B)/cells/$(1)/.specify: $(B)/char/tt/$(1).tbl scripts/specify.tcl us/views.tcl
+	tclsh scripts/specify.tcl --ff $(B)/cells/$(1) $(1) $$(patsubst $(LIB)__%_1,%,$(1)) $$<
+	@touch $$@
+endef
+$(foreach n,$(FNAMES),$(eval $(call FF_SPECIFY,$(n))))
 
 # a picture of each layout for the docs (build/png/, not committed)
 $(B)/png/%.png: $(B)/cells/%/.done scripts/png.py
@@ -55,16 +63,16 @@ $(B)/png/%.png: $(B)/cells/%/.done scripts/png.py
 
 # Liberty from ngspice on the extracted cells: one characterization per cell
 # and corner (models loaded once per run), then one library per corner
-CHARDEPS := us/char.tcl us/template.tcl scripts/char.tcl $(call STAMP,$(LIB)__inv_1)
+CHARDEPS := us/char.tcl us/char_ff.tcl us/template.tcl scripts/char.tcl $(call STAMP,$(LIB)__inv_1)
 define CHAR_RULE
 $(B)/char/$(1)/%.tbl: $(B)/cells/%/.done $(CHARDEPS)
 	tclsh scripts/char.tcl $$* $(1) >/dev/null
 endef
 $(foreach c,tt ss,$(eval $(call CHAR_RULE,$(c))))
-$(B)/lib/$(LIB)__tt_025C_1v80.lib: $(foreach n,$(NAMES),$(B)/char/tt/$(n).tbl) us/char.tcl scripts/char.tcl
-	tclsh scripts/char.tcl --lib tt $(NAMES)
-$(B)/lib/$(LIB)__ss_100C_1v60.lib: $(foreach n,$(NAMES),$(B)/char/ss/$(n).tbl) us/char.tcl scripts/char.tcl
-	tclsh scripts/char.tcl --lib ss $(NAMES)
+$(B)/lib/$(LIB)__tt_025C_1v80.lib: $(foreach n,$(NAMES) $(FNAMES),$(B)/char/tt/$(n).tbl) $(CHARDEPS)
+	tclsh scripts/char.tcl --lib tt $(NAMES) $(FNAMES)
+$(B)/lib/$(LIB)__ss_100C_1v60.lib: $(foreach n,$(NAMES) $(FNAMES),$(B)/char/ss/$(n).tbl) $(CHARDEPS)
+	tclsh scripts/char.tcl --lib ss $(NAMES) $(FNAMES)
 
 # schematic netlist for LVS, exported by xschem from the committed .sch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -77,9 +85,9 @@ $(B)/cells/$(LIB)__$(1)/sch.spice: cells/$(1)/$(LIB)__$(1).sch
 endef
 $(foreach c,$(CELLS) $(FLOPS),$(eval $(call SCH_RULE,$(c))))
 
-$(B)/lef/$(LIB).lef: $(foreach n,$(NAMES),$(call STAMP,$(n))) scripts/merge_lef.sh
+$(B)/lef/$(LIB).lef: $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) scripts/merge_lef.sh
 	@mkdir -p $(dir $@)
-	scripts/merge_lef.sh $@ $(foreach n,$(NAMES),$(B)/cells/$(n)/$(n).lef)
+	scripts/merge_lef.sh $@ $(foreach n,$(NAMES) $(FNAMES),$(B)/cells/$(n)/$(n).lef)
 
 $(B)/lef/$(LIB)_tech.tlef: $(PKG) scripts/techlef.tcl
 	@mkdir -p $(dir $@)

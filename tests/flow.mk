@@ -42,6 +42,6 @@ BLOCK_RESULTS := $(T)/block/route.txt $(T)/block/drc_magic.txt $(T)/block/lvs.tx
 
 # the block beside the kit (not part of make test: it runs a second flow)
 .PHONY: compare-block
-compare-block: $(FB)/.done tests/block_compare.sh tests/block_stats.tcl
+compare-block: $(FB)/.done $(B)/lib/$(LIB)__ss_100C_1v60.lib tests/block_compare.sh tests/block_stats.tcl tests/block_timing.tcl
 	@mkdir -p $(B)/reports
 	tests/block_compare.sh $(B) $(B)/reports/block_vs_kit.txt

@@ -31,7 +31,7 @@ $(if $(filter $(1),$(FNAMES)),$(call FF_SIM,$(1)),$(call COMB_SIM,$(1)))
 $(T)/$(1)/xor.txt: $(call STAMPN,$(1)) tests/xor.py
 	@mkdir -p $$(dir $$@)
 	$(KL) tests/xor.py -rd cell=$(1) -rd gds=$(B)/gds/$(1).gds -rd result=$$@ >/dev/null 2>&1; grep -q ^PASS $$@ || { cat $$@; exit 1; }
-$(T)/$(1)/views.txt: $(call STAMPN,$(1)) $(if $(filter $(1),$(ARCS)),$(B)/cells/$(1)/.specify) tests/views_equal.sh
+$(T)/$(1)/views.txt: $(call STAMPN,$(1)) $(if $(filter $(1),$(ARCS) $(FNAMES)),$(B)/cells/$(1)/.specify) tests/views_equal.sh
 	tests/views_equal.sh cells/$(patsubst $(LIB)__%,%,$(1)) $(B)/cells/$(1) $(1) $$@ || { cat $$@; exit 1; }
 $(T)/$(1)/lef.txt: $(call STAMPN,$(1)) tests/lefcheck.py
 	@mkdir -p $$(dir $$@)

@@ -47,9 +47,12 @@ proc us::cellwidth {c} {
 # every diffusion within 15 um of a tap).
 proc us::tapped_row {tap cells} {
     set row [list $tap]; set run 0.0
+    # tap_pitch is tap to tap: the cells between two taps fill the rest
+    set gap [expr {[T tap_pitch] - [cellwidth $tap]}]
     foreach c $cells {
         set w [cellwidth [string map {/F {}} $c]]
-        if {$run + $w > [T tap_pitch]} { lappend row $tap; set run 0.0 }
+        if {$w > $gap + 1e-6} { error "us: cell $c ([format %.2f $w] um) is wider than the gap between taps ([format %.2f $gap] um)" }
+        if {$run + $w > $gap + 1e-6} { lappend row $tap; set run 0.0 }
         lappend row $c; set run [expr {$run + $w}]
     }
     lappend row $tap

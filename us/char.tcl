@@ -70,6 +70,18 @@ namespace eval us {
         # smaller output transition measured at the same load one slew lower
         # (first row: tau)
         tmax_div 50  tmax_min 0.0002
+        # flip-flops (us/char_ff.tcl): clock-to-Q allowance in the settle
+        # window (ns, tt; scaled like r_drive), setup/hold push-out factor
+        # (thesis 4.3: clock-to-Q grown to 1.2x), bisection resolution (ns),
+        # constraint grid (slew indices, CLK x D) and its load (index_2 index)
+        ff_w_cq 0.6  ff_push 1.2  ff_bisect_tol 0.002
+        ff_cons_idx {1 3 5}  ff_cons_load 3
+        # step ceiling floor for the flip-flop benches (ns): their transients
+        # are long and the solver's own error control sets the steps near
+        # the edges.  (A 20 ps floor for the constraint runs was 3x faster
+        # and moved msdff_1's setup/hold by <= 5 ps, but put dice_tspc_1's
+        # tt hold of 1 at -0.158 ns, where libcheck's 2 ps bench captures 0.)
+        ff_tmax_min 0.005
         # simulator options for every bench
         options {}
         # numbers written: times ns, caps pF, energies pJ, leakage nW
@@ -86,6 +98,7 @@ namespace eval us::ch {
     set ::us::charcfg [dict create {*}$cfg]
     unset cfg line
 }
+source [file join $us::ch::root us char_ff.tcl]
 if {[info commands ::us::T] eq ""} {
     source [file join $us::ch::root us template.tcl]
 }
@@ -128,7 +141,7 @@ proc us::ch::fullname {cell} {
 # function and drive from the name: inv_12 -> inv 12
 proc us::ch::fn_drive {name} {
     set short [string range $name [string length [::us::T lib]__] end]
-    if {![regexp {^([a-z]+)_(\d+)$} $short -> fn d]} {
+    if {![regexp {^([a-z_]+)_(\d+)$} $short -> fn d]} {
         error "cell '$name' is not <function>_<drive>"
     }
     return [list $fn $d]
@@ -159,8 +172,13 @@ proc us::ch::parse_v {file} {
         if {[regexp {^\s*assign\s+(\w+)\s*=\s*([^;]+);} $line -> o e]} {
             dict set asg $o [string trim $e]
         }
+        if {[regexp {^\s*always\s*@\s*\(\s*posedge\s+(\w+)\s*\)\s*(\w+)\s*<=\s*(\w+)\s*;} $line -> c st d]} {
+            set ff [list $c $st $d]
+        }
     }
-    return [dict create ins $ins outs $outs assign $asg]
+    set v [dict create ins $ins outs $outs assign $asg]
+    if {[info exists ff]} { dict set v ff $ff }
+    return $v
 }
 # first .subckt: name, ports, number of devices
 proc us::ch::parse_subckt {file} {
@@ -189,8 +207,11 @@ proc us::ch::lef_area {file} {
 #   arc   one input, one output, assign out = in | ~in
 #   const no input, outputs assigned constants
 #   none  no signal ports
+#   ff    positive-edge D flip-flop (us/char_ff.tcl)
 proc us::ch::classify {v} {
     set ins [dict get $v ins]; set outs [dict get $v outs]; set asg [dict get $v assign]
+    set ff [ff_ports $v]
+    if {[llength $ff]} { return $ff }
     if {![llength $ins] && ![llength $outs]} { return [list kind none] }
     if {![llength $ins]} {
         set fns {}
@@ -475,12 +496,13 @@ proc us::char {cell args} {
     lassign [us::ch::parse_subckt [dict get $fs pex]] sub ports ndev
     # -load is checked for every cell (it is only used by cells with an arc)
     if {[catch {us::ch::parse_load [dict get $opts -load]} load]} { error "us::char: $load" }
-    if {[dict get $cls kind] eq "arc"} {
+    if {[dict get $cls kind] in {arc ff}} {
         lassign $fd fn drive
         if {![dict exists [us::ch::cfg loads] $drive]} {
             error "us::char: no load index for drive $drive (add it to us::charcfg loads)"
         }
-        foreach p [list [dict get $cls in] [dict get $cls out]] {
+        set sigs [expr {[dict get $cls kind] eq "ff" ? [list [dict get $cls clk] [dict get $cls d]] : [list [dict get $cls in]]}]
+        foreach p [concat $sigs [list [dict get $cls out]]] {
             if {$p ni $ports} { error "us::char: cell '$name': port $p of the Verilog model is not in [dict get $fs pex]" }
         }
     }
@@ -516,6 +538,10 @@ proc us::ch::run {name corner fs cls sub ports ndev load} {
         arc {
             file mkdir $rundir
             set T [run_arc $T $name $corner $cin $fs $cls $sub $ports $rundir $load]
+        }
+        ff {
+            file mkdir $rundir
+            set T [run_ff $T $name $corner $cin $fs $cls $sub $ports $rundir]
         }
     }
     dict set T sims $nsim
@@ -722,7 +748,10 @@ proc us::liberty {corner args} {
     append L " * minus the static current over the window, minus 0.5*Cload*VDD^2 (the\n"
     append L " * switching energy of the load the tool adds itself).  Input capacitance:\n"
     append L " * charge from the input source over the edge / VDD (Miller included).\n"
-    append L " * Leakage: VDD * DC supply current per input state, nW. */\n"
+    append L " * Leakage: VDD * DC supply current per input state, nW.\n"
+    append L " * Flip-flops: clock-to-Q 50 % CLK to 50 % Q; setup/hold by clock-to-Q\n"
+    append L " * push-out to [us::ch::cfg ff_push]x its relaxed value (bisected to [us::ch::cfg ff_bisect_tol] ns),\n"
+    append L " * vs CLK x D transition; definitions in us/char_ff.tcl. */\n"
     append L "library ([us::ch::q $lname]) \{\n"
     foreach {k v} [list technology ("cmos") delay_model table_lookup \
             time_unit [us::ch::q 1ns] voltage_unit [us::ch::q 1V] current_unit [us::ch::q 1mA] \
@@ -756,8 +785,10 @@ proc us::liberty {corner args} {
     }
     # templates: one pair per drive strength present (its own load index)
     set drives {}
+    set cons {}
     dict for {n T} $tbls {
-        if {[dict get $T kind] eq "arc"} { lappend drives [dict get $T drive] }
+        if {[dict get $T kind] in {arc ff}} { lappend drives [dict get $T drive] }
+        if {[dict get $T kind] eq "ff"} { lappend cons [dict get $T cons_index] }
     }
     foreach d [lsort -integer -unique $drives] {
         set i2 [dict get [us::ch::cfg loads] $d]
@@ -770,6 +801,14 @@ proc us::liberty {corner args} {
             append L "        index_1 ([us::ch::q [join $slews {, }]]);\n"
             append L "        index_2 ([us::ch::q [join $i2 {, }]]);\n    \}\n"
         }
+    }
+    foreach ci [lsort -unique $cons] {
+        set nn "[llength $ci]x[llength $ci]"
+        append L "    lu_table_template ([us::ch::q us_constraint_$nn]) \{\n"
+        append L "        variable_1 : related_pin_transition;\n"
+        append L "        variable_2 : constrained_pin_transition;\n"
+        append L "        index_1 ([us::ch::q [join $ci {, }]]);\n"
+        append L "        index_2 ([us::ch::q [join $ci {, }]]);\n    \}\n"
     }
     dict for {n T} $tbls { append L [us::ch::lib_cell $n $T] }
     append L "\}\n"
@@ -803,6 +842,7 @@ proc us::ch::lib_cell {n T} {
     set rel "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
     if {"VPB" in $pg && "VNB" in $pg} { append rel "            related_bias_pin : \"VPB VNB\";\n" }
     switch -- $kind {
+        ff { append L [lib_ff $T $rel] }
         const {
             dict for {o v} [dict get $T outputs] {
                 append L "        pin ([q $o]) \{\n            direction : output;\n            function : [q $v];\n"

@@ -53,7 +53,7 @@ namespace eval us {
         ptap_y      {0.315 0.725}
         gate_pad_y  {1.25 1.58}
         tap_max_um  15.0
-        tap_pitch   28.8
+        tap_pitch   29.76
         tap_rule    {LU.2 LU.3}
     }
     variable T {}

@@ -44,7 +44,8 @@ proc us::views {name {delays {}}} {
 
 # Verilog: signal ports, supply ports under USE_POWER_PINS (as the kit does),
 # and a specify block with the delays measured at tt where the cell has arcs.
-# delays: list of {from to rise fall} in ns.
+# delays: list of {from to rise fall} in ns, or of whole specify lines
+# (one element: an edge-sensitive path or a timing check, as written).
 proc us::write_verilog {name fn delays} {
     variable vmodel
     set m [dict get $vmodel $fn]
@@ -73,6 +74,7 @@ proc us::write_verilog {name fn delays} {
     if {[llength $delays]} {
         puts $f "  specify"
         foreach d $delays {
+            if {[llength $d] == 1} { puts $f "    [lindex $d 0]"; continue }
             lassign $d from to r fl
             puts $f "    ($from => $to) = ([format %.3f $r], [format %.3f $fl]);"
         }

@@ -21,5 +21,10 @@ module us_hs333__cpser_1 (
   reg q;
   always @(posedge CLK) q <= D;
   assign Q = q;
+  specify
+    (posedge CLK => (Q +: D)) = (0.371, 0.341);
+    $setup(D, posedge CLK, 0.366);
+    $hold(posedge CLK, D, -0.003);
+  endspecify
 endmodule
 `default_nettype wire

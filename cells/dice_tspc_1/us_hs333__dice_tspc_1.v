@@ -21,5 +21,10 @@ module us_hs333__dice_tspc_1 (
   reg q;
   always @(posedge CLK) q <= D;
   assign Q = q;
+  specify
+    (posedge CLK => (Q +: D)) = (0.278, 0.344);
+    $setup(D, posedge CLK, 0.189);
+    $hold(posedge CLK, D, 0.120);
+  endspecify
 endmodule
 `default_nettype wire

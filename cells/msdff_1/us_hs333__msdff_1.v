@@ -21,5 +21,10 @@ module us_hs333__msdff_1 (
   reg q;
   always @(posedge CLK) q <= D;
   assign Q = q;
+  specify
+    (posedge CLK => (Q +: D)) = (0.291, 0.260);
+    $setup(D, posedge CLK, 0.048);
+    $hold(posedge CLK, D, 0.063);
+  endspecify
 endmodule
 `default_nettype wire

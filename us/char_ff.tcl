@@ -1,0 +1,350 @@
+# Characterization of the flip-flops (sourced by us/char.tcl): ngspice on
+# the extracted netlist with parasitic caps, the same pipe and conventions
+# as the row cells, and the Liberty groups of a positive-edge D flip-flop.
+#
+# Definitions (also written into the Liberty header):
+#  * clock-to-Q (cell_rise/cell_fall vs CLK transition x Q load): 50 % CLK
+#    rise to 50 % Q, D settled half a clock phase before the edge; Q
+#    transition 20-80 %.
+#  * setup / hold by the thesis's definition (section 4.3): the data edge
+#    moves toward the clock edge until clock-to-Q has grown to ff_push (1.2)
+#    times its relaxed value (or the wrong value is captured), bisected to
+#    ff_bisect_tol.  Setup: D changes to the new value ts before CLK (50 %
+#    to 50 %).  Hold: D leaves the captured value th after CLK.  Tables vs
+#    CLK transition (index_1) x D transition (index_2), at the ff_cons_load
+#    point of the load index.  Liberty's rise_constraint of hold_rising is
+#    the case where D rises after the edge (a captured 0 must survive).
+#  * energies from one seven-period bench per grid point (windows k = one
+#    clock period from the start of CLK rise k):
+#      w0 capture 0 (init), D rises late in the low phase
+#      w1 Q rises               w4 Q falls
+#      w2 clock only, D = Q = 1 w5 clock only, D = Q = 0
+#      w3 D falls late in w3    w6 D rises late in w6
+#    Q rise_power = E(w1) - E(w2) - 0.5 C VDD^2, fall_power = E(w4) - E(w5)
+#    - 0.5 C VDD^2; CLK rise/fall_power = energy of the high / low half of
+#    the clock-only windows (mean of w2 and w5); D rise/fall_power = the
+#    low half of w6 / w3 minus that of w5 / w2.  Scalars for CLK and D.
+#  * input capacitance = source charge over the edge and its half phase / VDD.
+#  * leakage = VDD * mean supply current over the last quarter of w2 (Q = 1)
+#    and w5 (Q = 0), CLK low.
+
+# the flip-flop's ports from its Verilog model: always @(posedge CLK) q <= D
+proc us::ch::ff_ports {v} {
+    if {![dict exists $v ff]} { return {} }
+    lassign [dict get $v ff] clk state d
+    set outs [dict get $v outs]
+    if {[llength $outs] != 1 || [dict get $v assign [lindex $outs 0]] ne $state} {
+        error "flip-flop model: output must be assigned the state $state"
+    }
+    return [list kind ff clk $clk d $d out [lindex $outs 0]]
+}
+
+# one ff bench run.  Times in ns.  clk: list of edge-rise start times (each
+# high for W after its ramp); dpts: PWL of D as {t v01 ...} points.
+proc us::ch::ff_tran {vdd cslew dslew cpf clkstarts W dpts tstop tmax meas} {
+    set ns 1e-9
+    set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
+    set pts [list 0 0]
+    foreach t $clkstarts {
+        lappend pts [expr {$t*$ns}] 0 [expr {($t+$cr)*$ns}] $vdd \
+            [expr {($t+$cr+$W)*$ns}] $vdd [expr {($t+2*$cr+$W)*$ns}] 0
+    }
+    sp "alter @vclk_m\[pwl\] = \[ [pwl $pts] \]"
+    set dp {}
+    foreach {t v} $dpts { lappend dp [expr {$t*$ns}] [expr {$v*$vdd}] }
+    sp "alter @vd_m\[pwl\] = \[ [pwl $dp] \]"
+    if {$cpf ne ""} { sp "alter C_m [format %.6g [expr {$cpf * 1e-12}]]" }
+    tran [expr {$tmax*$ns}] [expr {($tstop + 0.01)*$ns}]
+    set r [meas $meas]
+    sp "destroy all"
+    return $r
+}
+# D waveform: level v0 until t1 (50 % crossing), v1 until t2, v0 after
+proc us::ch::dwave {dslew v0 t1 v1 {t2 ""}} {
+    set dr [expr {$dslew / ([cfg th_hi] - [cfg th_lo])}]
+    set p [list 0 $v0 [expr {$t1 - $dr/2}] $v0 [expr {$t1 + $dr/2}] $v1]
+    if {$t2 ne ""} { lappend p [expr {$t2 - $dr/2}] $v1 [expr {$t2 + $dr/2}] $v0 }
+    return $p
+}
+proc us::ch::fmt_t {t} { format %.6g [expr {$t * 1e-9}] }
+
+# settle window W (ns) for a load: the arc benches' guess plus the
+# flip-flop's own clock-to-Q allowance
+proc us::ch::ff_window {b c} {
+    set tau [expr {[cfg r_drive] * [dict get $b rfac] * ($c + [cfg c_self])}]
+    return [expr {[cfg w_base] + [cfg ff_w_cq] * [dict get $b rfac] + [cfg w_tau] * $tau}]
+}
+
+# the seven-period bench at one (CLK slew, load) point; returns figures
+proc us::ch::ff_point {b cslew c tmax} {
+    set vdd [dict get $b vdd]
+    set h [expr {[cfg th_delay] * $vdd}]
+    set lo [expr {[cfg th_lo] * $vdd}]; set hi [expr {[cfg th_hi] * $vdd}]
+    set dslew [lindex [cfg slews] [lindex [cfg cin_point] 0]]
+    set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
+    set W [ff_window $b $c]
+    for {set try 0} {$try < [cfg w_tries]} {incr try} {
+        set P [expr {2 * ($cr + $W)}]
+        set t0 [cfg t_lead]
+        set tk {}
+        for {set k 0} {$k <= 7} {incr k} { lappend tk [expr {$t0 + $k * $P}] }
+        # mid-point of the high phase end (= fall start) of window k
+        set fs {}
+        foreach t $tk { lappend fs [expr {$t + $cr + $W}] }
+        # D: rises late in w0 and w6, falls late in w3 (mid of the low phase)
+        set late [expr {$P - $W / 2.0}]
+        set d [list 0 0]
+        foreach {k v0 v1} {0 0 1 3 1 0 6 0 1} {
+            set tm [expr {[lindex $tk $k] + $late}]
+            set dr [expr {$dslew / ([cfg th_hi] - [cfg th_lo])}]
+            lappend d [expr {$tm - $dr/2}] $v0 [expr {$tm + $dr/2}] $v1
+        }
+        set m {}
+        foreach {nm k dir} {cq_r 1 rise cq_f 4 fall} {
+            set td [fmt_t [lindex $tk $k]]
+            lappend m "meas tran $nm trig v(clk_m) val=$h td=$td rise=1 targ v(out_m) val=$h td=$td $dir=1"
+            set a [expr {$dir eq "rise" ? $lo : $hi}]; set z [expr {$dir eq "rise" ? $hi : $lo}]
+            lappend m "meas tran tr_$dir trig v(out_m) val=$a td=$td $dir=1 targ v(out_m) val=$z td=$td $dir=1"
+        }
+        # energy of the high (a) and low (b) half of every window
+        for {set k 1} {$k <= 6} {incr k} {
+            lappend m "meas tran ea$k integ i(vsup_m) from=[fmt_t [lindex $tk $k]] to=[fmt_t [lindex $fs $k]]"
+            lappend m "meas tran eb$k integ i(vsup_m) from=[fmt_t [lindex $fs $k]] to=[fmt_t [lindex $tk [expr {$k+1}]]]"
+        }
+        # input charges: CLK rise of w2 (to its fall), D edges of w3 / w6
+        lappend m "meas tran qc integ i(visc_m) from=[fmt_t [lindex $tk 2]] to=[fmt_t [lindex $fs 2]]"
+        lappend m "meas tran qdf integ i(visd_m) from=[fmt_t [lindex $fs 3]] to=[fmt_t [lindex $tk 4]]"
+        lappend m "meas tran qdr integ i(visd_m) from=[fmt_t [lindex $fs 6]] to=[fmt_t [lindex $tk 7]]"
+        # settled levels and static currents at the end of the windows
+        foreach {nm k} {v1 2 v2 3 v4 5 v5 6} {
+            lappend m "meas tran $nm find v(out_m) at=[fmt_t [expr {[lindex $tk $k] - 0.001}]]"
+        }
+        foreach {nm k} {i2 3 i5 6} {
+            # mean over the last quarter of the low phase: the static current
+            # without the solver's step-to-step ripple
+            set tq [lindex $tk $k]
+            lappend m "meas tran $nm avg i(vsup_m) from=[fmt_t [expr {$tq - $W / 4.0}]] to=[fmt_t [expr {$tq - 0.001}]]"
+        }
+        set r [ff_tran $vdd $cslew $dslew $c [lrange $tk 0 6] $W $d [lindex $tk 7] $tmax $m]
+        set ok 1
+        foreach n [concat cq_r cq_f tr_rise tr_fall qc qdf qdr v1 v2 v4 v5 i2 i5 \
+                       {*}[lmap k {1 2 3 4 5 6} {list ea$k eb$k}]] {
+            if {![dict exists $r $n]} { set ok 0 }
+        }
+        set tol [expr {[cfg settle_tol] * $vdd}]
+        if {$ok} {
+            foreach {n want} [list v1 $vdd v2 $vdd v4 0 v5 0] {
+                if {abs([dict get $r $n] - $want) > $tol} { set ok 0 }
+            }
+        }
+        if {$ok} break
+        set W [expr {2 * $W}]
+    }
+    if {!$ok} {
+        error "[dict get $b name] [dict get $b corner]: no complete flip-flop measurement (Q not settled or transient failed, see ngspice.err) at CLK slew $cslew ns, load $c pF, window $W ns"
+    }
+    # energies (J): supply current i(vsup) < 0 when delivered
+    foreach k {1 2 3 4 5 6} {
+        set E(a$k) [expr {-$vdd * [dict get $r ea$k]}]
+        set E(b$k) [expr {-$vdd * [dict get $r eb$k]}]
+    }
+    set sw [expr {0.5 * $c * 1e-12 * $vdd * $vdd}]
+    set pj 1e12
+    return [dict create \
+        cell_rise [expr {[dict get $r cq_r] * 1e9}] cell_fall [expr {[dict get $r cq_f] * 1e9}] \
+        rise_transition [expr {[dict get $r tr_rise] * 1e9}] fall_transition [expr {[dict get $r tr_fall] * 1e9}] \
+        rise_power [expr {($E(a1) + $E(b1) - $E(a2) - $E(b2) - $sw) * $pj}] \
+        fall_power [expr {($E(a4) + $E(b4) - $E(a5) - $E(b5) - $sw) * $pj}] \
+        clk_rise_power [expr {($E(a2) + $E(a5)) / 2 * $pj}] clk_fall_power [expr {($E(b2) + $E(b5)) / 2 * $pj}] \
+        d_rise_power [expr {($E(b6) - $E(b5)) * $pj}] d_fall_power [expr {($E(b3) - $E(b2)) * $pj}] \
+        cin_clk [expr {abs([dict get $r qc]) / $vdd * 1e12}] \
+        cin_d_rise [expr {abs([dict get $r qdr]) / $vdd * 1e12}] cin_d_fall [expr {abs([dict get $r qdf]) / $vdd * 1e12}] \
+        leak_q1 [expr {abs([dict get $r i2]) * $vdd * 1e9}] leak_q0 [expr {abs([dict get $r i5]) * $vdd * 1e9}] \
+        W $W]
+}
+
+# one constraint trial: capture v at the edge of w1 with D given by dpts;
+# returns the clock-to-Q (ns) towards v, or "" when v was not captured and
+# held to the end (CLK fall and half the low phase after it)
+proc us::ch::ff_capture {b cslew dslew c W v dmode tx tmax} {
+    set vdd [dict get $b vdd]
+    set h [expr {[cfg th_delay] * $vdd}]
+    set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
+    set P [expr {2 * ($cr + $W)}]
+    set t0 [cfg t_lead]
+    set t1 [expr {$t0 + $P}]
+    # 50 % of CLK rise 1
+    set e1 [expr {$t1 + [cfg th_delay] * $cr}]
+    set nv [expr {1 - $v}]
+    switch -- $dmode {
+        setup { set d [dwave $dslew $nv [expr {$e1 - $tx}] $v] }
+        hold  { set d [dwave $dslew $nv [expr {$e1 - $W / 2.0}] $v [expr {$e1 + $tx}]] }
+        ref   { set d [dwave $dslew $nv [expr {$e1 - $W / 2.0}] $v] }
+    }
+    set tend [expr {$t1 + 2 * $cr + 1.5 * $W}]
+    set dir [expr {$v ? "rise" : "fall"}]
+    set td [fmt_t $t1]
+    set m [list "meas tran cq trig v(clk_m) val=$h td=$td rise=1 targ v(out_m) val=$h td=$td $dir=1" \
+               "meas tran q0 find v(out_m) at=[fmt_t [expr {$t1 - 0.001}]]" \
+               "meas tran qe find v(out_m) at=[fmt_t $tend]"]
+    set r [ff_tran $vdd $cslew $dslew $c [list $t0 $t1] $W $d $tend $tmax $m]
+    set tol [expr {[cfg settle_tol] * $vdd}]
+    if {![dict exists $r q0] || abs([dict get $r q0] - $nv * $vdd) > $tol} {
+        error "[dict get $b name] [dict get $b corner]: Q did not start at $nv before the test edge (CLK slew $cslew, D slew $dslew, $dmode $tx ns)"
+    }
+    if {![dict exists $r cq] || ![dict exists $r qe] || abs([dict get $r qe] - $v * $vdd) > $tol} { return "" }
+    return [expr {[dict get $r cq] * 1e9}]
+}
+
+# bisect the setup (or hold) time for capturing v: the smallest tx whose
+# clock-to-Q is at most ff_push times the relaxed one
+proc us::ch::ff_constraint {b cslew dslew c W v mode tmax} {
+    set ref [ff_capture $b $cslew $dslew $c $W $v ref "" $tmax]
+    if {$ref eq ""} { error "[dict get $b name] [dict get $b corner]: relaxed capture of $v failed (CLK slew $cslew, D slew $dslew)" }
+    set lim [expr {[cfg ff_push] * $ref}]
+    set pass [expr {$W / 2.0}]
+    set fail [expr {-$W / 2.0}]
+    foreach {x want} [list $pass 1 $fail 0] {
+        set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
+        set ok [expr {$cq ne "" && $cq <= $lim}]
+        if {$ok != $want} {
+            error "[dict get $b name] [dict get $b corner]: $mode of $v not bracketed by ±[format %.3f $pass] ns (CLK slew $cslew, D slew $dslew)"
+        }
+    }
+    while {$pass - $fail > [cfg ff_bisect_tol]} {
+        set x [expr {($pass + $fail) / 2.0}]
+        set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
+        if {$cq ne "" && $cq <= $lim} { set pass $x } else { set fail $x }
+    }
+    return $pass
+}
+
+proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
+    set vdd [dict get $cin vdd]
+    lassign [fn_drive $name] fn drive
+    set clk [dict get $cls clk]; set dpin [dict get $cls d]; set q [dict get $cls out]
+    set slews [cfg slews]
+    set loads [dict get [cfg loads] $drive]
+    # bench m: DUT on supply vdd_m, CLK and D from PWL sources through 0 V
+    # sense sources, lumped load C_m on Q
+    set deck [deck_head $name $corner $cin]
+    append deck ".include \"[dict get $fs pex]\"\n"
+    append deck "Vsup_m vdd_m 0 dc $vdd\n"
+    append deck "Vclk_m clks_m 0 pwl(0 0 1 0)\nVisc_m clks_m clk_m 0\n"
+    append deck "Vd_m ds_m 0 pwl(0 0 1 0)\nVisd_m ds_m d_m 0\n"
+    append deck "[inst Xdut $sub $ports vdd_m [dict create $clk clk_m $dpin d_m $q out_m]]\n"
+    append deck "C_m out_m 0 1f\n.end\n"
+    writefile [file join $rundir bench.sp] $deck
+    writefile [file join $rundir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set rfac [expr {1.8 / $vdd * ($corner eq "tt" ? 1.0 : 1.5)}]
+    set b [dict create name $name corner $corner vdd $vdd drive $drive rfac $rfac]
+    set tabs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    sp_open $rundir
+    try {
+        sp "source bench.sp"
+        foreach t $tabs { set tab($t) {} }
+        set ci [cfg cin_point]
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            foreach t $tabs { set row($t) {} }
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set c [lindex $loads $j]
+                # step ceiling: the Q transition one slew lower (first row: tau)
+                set tr_est [expr {$i ? $prevtr($j) : [cfg r_drive] * $rfac * ($c + [cfg c_self])}]
+                set tmax [expr {max([cfg ff_tmax_min], $tr_est / [cfg tmax_div])}]
+                set p [ff_point $b [lindex $slews $i] $c $tmax]
+                set prevtr($j) [expr {min([dict get $p rise_transition], [dict get $p fall_transition])}]
+                foreach t $tabs { lappend row($t) [num [dict get $p $t]] }
+                if {$i == [lindex $ci 0] && $j == [lindex $ci 1]} { set pins $p }
+            }
+            foreach t $tabs { lappend tab($t) $row($t) }
+        }
+        # setup and hold on the constraint grid
+        set ci [cfg ff_cons_idx]
+        set c [lindex $loads [cfg ff_cons_load]]
+        foreach key {setup_rise setup_fall hold_rise hold_fall} { set cons($key) {} }
+        foreach ic $ci {
+            set cs [lindex $slews $ic]
+            set tmax [expr {max([cfg ff_tmax_min], [lindex $tab(rise_transition) $ic [cfg ff_cons_load]] / [cfg tmax_div])}]
+            foreach key {setup_rise setup_fall hold_rise hold_fall} { set r($key) {} }
+            foreach id $ci {
+                set ds [lindex $slews $id]
+                # the D ramp must fit in half a phase on either side of the
+                # edge: the bracket is +-W/2
+                set W [expr {[ff_window $b $c] + 2 * $ds / ([cfg th_hi] - [cfg th_lo])}]
+                # Liberty rise_constraint = D rising: setup captures 1,
+                # hold protects a captured 0 from D rising after the edge
+                lappend r(setup_rise) [num [ff_constraint $b $cs $ds $c $W 1 setup $tmax]]
+                lappend r(setup_fall) [num [ff_constraint $b $cs $ds $c $W 0 setup $tmax]]
+                lappend r(hold_rise)  [num [ff_constraint $b $cs $ds $c $W 0 hold $tmax]]
+                lappend r(hold_fall)  [num [ff_constraint $b $cs $ds $c $W 1 hold $tmax]]
+            }
+            foreach key {setup_rise setup_fall hold_rise hold_fall} { lappend cons($key) $r($key) }
+        }
+    } finally { sp_close }
+    dict set T clock $clk
+    dict set T data $dpin
+    dict set T outputs [dict create $q IQ]
+    dict set T inputs [list $clk [dict create rise [num [dict get $pins cin_clk]] fall [num [dict get $pins cin_clk]]] \
+                            $dpin [dict create rise [num [dict get $pins cin_d_rise]] fall [num [dict get $pins cin_d_fall]]]]
+    dict set T pin_power [list $clk [list [num [dict get $pins clk_rise_power]] [num [dict get $pins clk_fall_power]]] \
+                               $dpin [list [num [dict get $pins d_rise_power]] [num [dict get $pins d_fall_power]]]]
+    dict set T leakage [list "!CLK&!D&!IQ" [num [dict get $pins leak_q0]] "!CLK&D&IQ" [num [dict get $pins leak_q1]]]
+    dict set T index_1 $slews
+    dict set T index_2 $loads
+    foreach t $tabs { dict set T $t $tab($t) }
+    set cslews [lmap i $ci { lindex $slews $i }]
+    dict set T cons_index $cslews
+    dict set T cons_load [num $c]
+    foreach key {setup_rise setup_fall hold_rise hold_fall} { dict set T $key $cons($key) }
+    return $T
+}
+
+# Liberty cell body of a flip-flop (after area, leakage and pg_pins)
+proc us::ch::lib_ff {T rel} {
+    set slews [dict get $T index_1]; set loads [dict get $T index_2]
+    set nn "[llength $slews]x[llength $loads]"
+    set d [dict get $T drive]
+    set clk [dict get $T clock]; set dp [dict get $T data]
+    set ci [dict get $T cons_index]
+    set cn "[llength $ci]x[llength $ci]"
+    set L "        ff (\"IQ\", \"IQ_N\") \{\n            next_state : [q $dp];\n            clocked_on : [q $clk];\n        \}\n"
+    foreach {p caps} [dict get $T inputs] {
+        set cr [dict get $caps rise]; set cf [dict get $caps fall]
+        append L "        pin ([q $p]) \{\n            direction : input;\n"
+        if {$p eq $clk} { append L "            clock : true;\n" }
+        append L "            capacitance : [num [expr {($cr + $cf) / 2.0}]];\n"
+        append L "            rise_capacitance : $cr;\n            fall_capacitance : $cf;\n"
+        append L "            max_transition : [lindex $slews end];\n$rel"
+        lassign [dict get [dict get $T pin_power] $p] pr pf
+        append L "            internal_power () \{\n                related_pg_pin : \"VPWR\";\n"
+        append L "                rise_power (\"scalar\") \{ values (\"$pr\"); \}\n"
+        append L "                fall_power (\"scalar\") \{ values (\"$pf\"); \}\n            \}\n"
+        if {$p eq $dp} {
+            foreach {tt kind} {setup_rising setup hold_rising hold} {
+                append L "            timing () \{\n                related_pin : [q $clk];\n"
+                append L "                timing_type : $tt;\n"
+                append L [lib_table "                " rise_constraint us_constraint_$cn $ci $ci [dict get $T ${kind}_rise]]
+                append L [lib_table "                " fall_constraint us_constraint_$cn $ci $ci [dict get $T ${kind}_fall]]
+                append L "            \}\n"
+            }
+        }
+        append L "        \}\n"
+    }
+    dict for {o f} [dict get $T outputs] {}
+    append L "        pin ([q $o]) \{\n            direction : output;\n            function : [q $f];\n"
+    append L "            max_capacitance : [lindex $loads end];\n"
+    append L "            power_down_function : \"(!VPWR + VGND)\";\n$rel"
+    append L "            timing () \{\n                related_pin : [q $clk];\n"
+    append L "                timing_sense : non_unate;\n                timing_type : rising_edge;\n"
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        append L [lib_table "                " $t us_delay_${nn}_d$d $slews $loads [dict get $T $t]]
+    }
+    append L "            \}\n"
+    append L "            internal_power () \{\n                related_pin : [q $clk];\n"
+    append L "                related_pg_pin : \"VPWR\";\n"
+    foreach t {rise_power fall_power} {
+        append L [lib_table "                " $t us_power_${nn}_d$d $slews $loads [dict get $T $t]]
+    }
+    append L "            \}\n        \}\n"
+    return $L
+}

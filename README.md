@@ -57,10 +57,17 @@ beside the kit: [reports/family_vs_kit.txt](reports/family_vs_kit.txt).
 
 Liberty (`lib/us_hs333__tt_025C_1v80.lib`, `lib/us_hs333__ss_100C_1v60.lib`) is
 characterized by the build from the extracted cells in ngspice (`us/char.tcl`,
-`scripts/char.tcl`; 7×7 NLDM tables, index points in `us::charcfg`).
+`scripts/char.tcl`; 7×7 NLDM tables, index points in `us::charcfg`). The
+flip-flops (`us/char_ff.tcl`) get clock-to-Q tables (CLK transition × Q load),
+setup and hold tables (CLK × D transition, 3×3) by the thesis's definition
+(the data edge moves toward the clock until clock-to-Q is 1.2× its relaxed
+value), pin and arc energies and leakage; their Verilog models carry a specify
+block with the tt clock-to-Q, setup and hold.
 `tests/libcheck.tcl` checks it in `make test`: OpenSTA reads both files and
 reports a path, arcs re-simulated at grid and off-grid points, a halved delay
-caught, ss slower than tt for every arc, bad input refused, determinism.
+caught, ss slower than tt for every arc, bad input refused, determinism, and
+for the flip-flops an independent bench: clock-to-Q at a seeded grid point,
+and each setup/hold entry met at the table value but not 0.1 ns closer.
 `make charlib` (about 12 min, not part of `make test`) characterizes inv_1 and
 buf_4 again with CharLib (PyPI, in a venv under build/) and puts both, and our
 delays beside the kit's, in [reports/charlib_vs_us.txt](reports/charlib_vs_us.txt).
@@ -68,6 +75,9 @@ delays beside the kit's, in [reports/charlib_vs_us.txt](reports/charlib_vs_us.tx
 An OpenROAD-flow-scripts platform for the library is in `flow/platform/us_hs333`;
 `make test` places and routes `tests/cases/block` (313 cells of every row cell)
 with it and signs off the routed GDS (Magic DRC, KLayout deck, netgen LVS).
+The flip-flops are not in the block yet: their internal met2/met3 come closer
+to the PDN's rail via stacks than met2.2/met3.2 allow, and the router's li1 pin
+access lands mcons 0.02 µm off theirs (issue 4's note has the figures).
 `make compare-block` runs the same netlist on the kit's cells through the stock
 sky130hs platform and writes [reports/block_vs_kit.txt](reports/block_vs_kit.txt).
 
@@ -90,8 +100,7 @@ damaged copies (D/CLK swapped; a DICE cross-coupling gate cut). Reconstruction
 the comparison only) and runs all four through the same bench:
 [reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt). Reconstruction
 of the circuits from the thesis, sizing and measured figures:
-[docs/storage_reconstruction.md](docs/storage_reconstruction.md). They have no
-Liberty yet.
+[docs/storage_reconstruction.md](docs/storage_reconstruction.md).
 
 ## Layout of the repository
 

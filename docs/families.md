@@ -28,7 +28,7 @@ us/cells.tcl): nf fingers of an NMOS wn wide and a PMOS wp wide, L = 0.15.
   li.5), which costs one contact of three per PMOS source column.
 - A stage's output reaches the next stage's first pad by an li1 bridge along
   the pad row (buf_8's inner node is this bridge; the damage test cuts it).
-- No row cell is wider than the tap pitch (28.8 µm); body ties come from the
+- No row cell is wider than the gap between taps (29.28 µm); body ties come from the
   tap cells (docs/template.md), none of the cells carries its own.
 
 ## Sizing rationale

@@ -78,8 +78,13 @@ shapes removed (tests/strip_top.py), with cells also mirrored left to right.
 The kit's latch-up rules LU.2 ("N-diff distance to P-tap must be < 15.0um") and
 LU.3 ("P-diff distance to N-tap must be < 15.0um") bound every diffusion to
 15 µm from a tap. Row cells carry no taps, so taps must stand at most 2 × 15 µm
-apart less a margin: **a tap cell at least every 28.8 µm (60 sites)** in every
-row; the farthest diffusion is then ≤ 14.4 µm from a tap.
+apart less a margin: **a tap cell at least every 29.76 µm (62 sites, tap to
+tap)** in every row. Between two taps lie 61 sites (29.28 µm), exactly the
+widest storage cell (cpser_1); every diffusion of a cell is 0.135 µm inside its
+edge and the tap's diffusion 0.135 µm inside the tap cell, so the farthest
+diffusion is 29.28 / 2 + 0.135 = 14.775 µm from a tap's diffusion. (Until the
+block held flip-flops the pitch was 28.8 µm, which leaves 28.32 µm between taps:
+no room for cpser_1, and the flow's detailed placement failed on it.)
 
 ## Devices
 
