@@ -89,6 +89,14 @@ if {[file exists $t/ff_hard.txt]} {
     }
     close $h
 } else { set bad 1; puts $o "  - (not run)" }
+puts $o "Storage-cell benches (tests/benches/ff_bench.py, tests/ff_report.py; tables in build/reports/ff_bench.txt):"
+if {[file exists $t/ff_bench.txt]} {
+    set h [open $t/ff_bench.txt]
+    set ls [split [string trim [read $h]] \n]
+    close $h
+    if {![string match "PASS*" [lindex $ls 0]]} { set bad 1 }
+    foreach l $ls { puts $o "  [string range $l 0 200]" }
+} else { set bad 1; puts $o "  - (not run)" }
 puts $o "Liberty checks (tests/libcheck.tcl):"
 if {[file exists $t/libcheck.txt]} {
     set h [open $t/libcheck.txt]

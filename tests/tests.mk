@@ -145,3 +145,30 @@ $(B)/reports/family_vs_kit.txt: $(foreach n,$(FAMILY),$(call STAMPN,$(n))) $(B)/
 	@mkdir -p $(dir $@)
 	tclsh tests/compare.tcl $@ >$(B)/reports/compare.log 2>&1 || { tail -5 $(B)/reports/compare.log; exit 1; }
 
+
+# storage-cell benches (tests/benches/ff_bench.py) on the extractions with C:
+# timing (clock-to-Q, setup/hold by the 1.2x clock-to-Q definition, D-to-Q),
+# power (clock/data/internal at 100/50/25/12.5 % data activity), strike
+# (single-node and pair critical charge). One make job per (cell, corner,
+# bench), so make -j runs them in parallel; a bench that does not converge or
+# finds no setup/hold writes FAIL. tests/ff_report.py checks the set and
+# writes build/reports/ff_bench.txt (with dfxtp_1 beside when make compare-ff
+# has run its benches).
+FFBENCH := timing power strike
+FFB     := $(T)/ffb
+# $(1) cell  $(2) corner  $(3) bench  $(4) extraction  $(5) result folder  $(6) prerequisite
+define FF_BENCH
+$(5)/$(1)_$(2)_$(3).txt: $(6) tests/benches/ff_bench.py tests/benches/ff_func.py
+	@mkdir -p $$(dir $$@)
+	python3 tests/benches/ff_bench.py $(1) $(2) $(4) $$@ $(3) >/dev/null 2>$$@.err || { cat $$@; exit 1; }
+endef
+$(foreach c,$(FLOPS),$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,$(c),$(k),$(b),$(B)/cells/$(LIB)__$(c)/$(LIB)__$(c).pex.spice,$(FFB),$(call STAMPN,$(LIB)__$(c)))))))
+FFB_RESULTS := $(foreach c,$(FLOPS),$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(FFB)/$(c)_$(k)_$(b).txt)))
+$(T)/ff_bench.txt: $(FFB_RESULTS) tests/ff_report.py
+	python3 tests/ff_report.py --check $@ --build $(B) || { cat $@; exit 1; }
+RESULTS += $(T)/ff_bench.txt
+# the same benches on the kit's dfxtp_1 (make compare-ff only)
+KITFF   := $(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice
+KFFB    := $(B)/kit/ffb
+$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,dfxtp_1,$(k),$(b),$(KITFF),$(KFFB),$(KITFF)))))
+KFFB_RESULTS := $(foreach k,tt ss,$(foreach b,$(FFBENCH),$(KFFB)/dfxtp_1_$(k)_$(b).txt))

@@ -85,10 +85,26 @@ Their sign-off is that of every cell, with the extracted-netlist check being
 the functional bench (`tests/benches/ff_func.py`: 40 random bits at 2 ns, Q
 checked every cycle, tt and ss); `tests/ff_hard.sh` adds the strike assertion
 (20 fC on any one storage node: dice_tspc_1 holds, msdff_1 flips) and two
-damaged copies (D/CLK swapped; a DICE cross-coupling gate cut). Reconstruction
+damaged copies (D/CLK swapped; a DICE cross-coupling gate cut).
+
+`tests/benches/ff_bench.py` measures them on the extractions, one make job per
+(cell, corner, bench) in `make test` (`build/test/ffb/`), checked together by
+`tests/ff_report.py` (`build/test/ff_bench.txt`, in the sign-off report):
+*timing* (clock-to-Q; setup and hold where clock-to-Q reaches 1.2× its relaxed
+value, both data polarities; D-to-Q = clock-to-Q + setup), *power* (clock,
+data and internal power from separate driver and cell supplies at 100, 50, 25
+and 12.5 % data activity, 500 MHz) and *strike* (critical charge of every
+storage node and of the neighbouring node pairs of the thesis's Table 4.5,
+both stored values, both clock phases, to 1 %). A bench that does not converge
+or finds no setup/hold fails the test.
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
-the comparison only) and runs all four through the same bench:
-[reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt). Reconstruction
+the comparison only), runs all four through the functional bench
+([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
+benches, and generates [reports/ff_bench.txt](reports/ff_bench.txt) and the
+datasheets [docs/datasheet_msdff_1.md](docs/datasheet_msdff_1.md),
+[docs/datasheet_dice_tspc_1.md](docs/datasheet_dice_tspc_1.md),
+[docs/datasheet_cpser_1.md](docs/datasheet_cpser_1.md) (each cell beside
+dfxtp_1 at tt and ss). Reconstruction
 of the circuits from the thesis, sizing and measured figures:
 [docs/storage_reconstruction.md](docs/storage_reconstruction.md). They have no
 Liberty yet.
