@@ -26,8 +26,6 @@ at the cell's pins at VDD/2.
 """
 import math, os, sys, time
 
-os.environ.setdefault("OMP_NUM_THREADS", "1")   # one thread per bench: make -j runs them side by side
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ff_func as F                                   # noqa: E402  Ngspice, flatten, helpers
 
@@ -162,7 +160,9 @@ class Bench:
         os.makedirs(scratch, exist_ok=True)
         self.deck = os.path.join(scratch, '%s_%s.sp' % (cell, corner))
         open(self.deck, 'w').write('\n'.join(deck) + '\n')
-        open(os.path.join(scratch, '.spiceinit'), 'w').write('set ngbehavior=hsa\nset ng_nomodcheck\n')
+        # num_threads=1: ngspice's OpenMP default is 2 threads, and two spinning threads per bench
+        # under make -j on few cores slow every bench several-fold
+        open(os.path.join(scratch, '.spiceinit'), 'w').write('set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n')
         os.chdir(scratch)
         self.log = open(os.path.join(scratch, '%s_%s.log' % (cell, corner)), 'w')
         self.ng = F.Ngspice(self.log)

@@ -176,7 +176,9 @@ class Bench:
         os.makedirs(outdir, exist_ok=True)
         self.deck = os.path.join(outdir, '%s_%s.sp' % (cell, corner))
         open(self.deck, 'w').write(text)
-        open(os.path.join(outdir, '.spiceinit'), 'w').write('set ngbehavior=hsa\nset ng_nomodcheck\n')
+        # num_threads=1: ngspice's OpenMP default is 2 threads, and two spinning threads per bench
+        # under make -j on few cores slow every bench several-fold
+        open(os.path.join(outdir, '.spiceinit'), 'w').write('set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n')
         os.chdir(outdir)          # .spiceinit is read from the working directory
         self.log = open(os.path.join(outdir, '%s_%s.log' % (cell, corner)), 'w')
         self.ng = Ngspice(self.log)

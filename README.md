@@ -96,7 +96,11 @@ data and internal power from separate driver and cell supplies at 100, 50, 25
 and 12.5 % data activity, 500 MHz) and *strike* (critical charge of every
 storage node and of the neighbouring node pairs of the thesis's Table 4.5,
 both stored values, both clock phases, to 1 %). A bench that does not converge
-or finds no setup/hold fails the test.
+or finds no setup/hold fails the test. The 18 jobs take 603 s of CPU (timing
+36-44 s, power 12-16 s, strike 36-65 s each; 5 min 19 s on 2 cores with
+`taskset -c 0,1 make -j2`); every bench runs ngspice single-threaded
+(`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
+cores were several times slower.
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
 the comparison only), runs all four through the functional bench
 ([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
