@@ -100,7 +100,9 @@ or finds no setup/hold fails the test. The 18 jobs take 603 s of CPU (timing
 36-44 s, power 12-16 s, strike 36-65 s each; 5 min 19 s on 2 cores with
 `taskset -c 0,1 make -j2`); every bench runs ngspice single-threaded
 (`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
-cores were several times slower.
+cores were several times slower. The whole `make test` from a clean clone with
+them: 45 min 47 s on 2 cores (`taskset -c 0,1 make -j2 test`, shared machine),
+26 min 35 s with `make -j4 test`.
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
 the comparison only), runs all four through the functional bench
 ([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
