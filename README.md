@@ -95,10 +95,32 @@ Their sign-off is that of every cell, with the extracted-netlist check being
 the functional bench (`tests/benches/ff_func.py`: 40 random bits at 2 ns, Q
 checked every cycle, tt and ss); `tests/ff_hard.sh` adds the strike assertion
 (20 fC on any one storage node: dice_tspc_1 holds, msdff_1 flips) and two
-damaged copies (D/CLK swapped; a DICE cross-coupling gate cut). Reconstruction
+damaged copies (D/CLK swapped; a DICE cross-coupling gate cut).
+
+`tests/benches/ff_bench.py` measures them on the extractions, one make job per
+(cell, corner, bench) in `make test` (`build/test/ffb/`), checked together by
+`tests/ff_report.py` (`build/test/ff_bench.txt`, in the sign-off report):
+*timing* (clock-to-Q; setup and hold where clock-to-Q reaches 1.2× its relaxed
+value, both data polarities; D-to-Q = clock-to-Q + setup), *power* (clock,
+data and internal power from separate driver and cell supplies at 100, 50, 25
+and 12.5 % data activity, 500 MHz) and *strike* (critical charge of every
+storage node and of the neighbouring node pairs of the thesis's Table 4.5,
+both stored values, both clock phases, to 1 %). A bench that does not converge
+or finds no setup/hold fails the test. The 18 jobs take 603 s of CPU (timing
+36-44 s, power 12-16 s, strike 36-65 s each; 5 min 19 s on 2 cores with
+`taskset -c 0,1 make -j2`); every bench runs ngspice single-threaded
+(`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
+cores were several times slower. The whole `make test` from a clean clone with
+them: 45 min 47 s on 2 cores (`taskset -c 0,1 make -j2 test`, shared machine),
+26 min 35 s with `make -j4 test`.
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
-the comparison only) and runs all four through the same bench:
-[reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt). Reconstruction
+the comparison only), runs all four through the functional bench
+([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
+benches, and generates [reports/ff_bench.txt](reports/ff_bench.txt) and the
+datasheets [docs/datasheet_msdff_1.md](docs/datasheet_msdff_1.md),
+[docs/datasheet_dice_tspc_1.md](docs/datasheet_dice_tspc_1.md),
+[docs/datasheet_cpser_1.md](docs/datasheet_cpser_1.md) (each cell beside
+dfxtp_1 at tt and ss). Reconstruction
 of the circuits from the thesis, sizing and measured figures:
 [docs/storage_reconstruction.md](docs/storage_reconstruction.md).
 
