@@ -73,9 +73,10 @@ namespace eval us {
         # flip-flops (us/char_ff.tcl): clock-to-Q allowance in the settle
         # window (ns, tt; scaled like r_drive), setup/hold push-out factor
         # (thesis 4.3: clock-to-Q grown to 1.2x), bisection resolution (ns),
-        # constraint grid (slew indices, CLK x D) and its load (index_2 index)
+        # constraint grid (slew indices, CLK x D; 2x2 keeps the 2-core make
+        # test inside its hour) and its load (index_2 index)
         ff_w_cq 0.6  ff_push 1.2  ff_bisect_tol 0.002
-        ff_cons_idx {1 3 5}  ff_cons_load 3
+        ff_cons_idx {1 4}  ff_cons_load 3
         # step ceiling floor for the flip-flop benches (ns): their transients
         # are long and the solver's own error control sets the steps near
         # the edges.  (A 20 ps floor for the constraint runs was 3x faster

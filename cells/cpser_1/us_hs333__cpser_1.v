@@ -23,8 +23,8 @@ module us_hs333__cpser_1 (
   assign Q = q;
   specify
     (posedge CLK => (Q +: D)) = (0.371, 0.341);
-    $setup(D, posedge CLK, 0.366);
-    $hold(posedge CLK, D, -0.003);
+    $setup(D, posedge CLK, 0.484);
+    $hold(posedge CLK, D, 0.001);
   endspecify
 endmodule
 `default_nettype wire

@@ -23,8 +23,8 @@ module us_hs333__dice_tspc_1 (
   assign Q = q;
   specify
     (posedge CLK => (Q +: D)) = (0.278, 0.344);
-    $setup(D, posedge CLK, 0.189);
-    $hold(posedge CLK, D, 0.120);
+    $setup(D, posedge CLK, 0.280);
+    $hold(posedge CLK, D, 0.163);
   endspecify
 endmodule
 `default_nettype wire

@@ -23,8 +23,8 @@ module us_hs333__msdff_1 (
   assign Q = q;
   specify
     (posedge CLK => (Q +: D)) = (0.291, 0.260);
-    $setup(D, posedge CLK, 0.048);
-    $hold(posedge CLK, D, 0.063);
+    $setup(D, posedge CLK, 0.097);
+    $hold(posedge CLK, D, 0.074);
   endspecify
 endmodule
 `default_nettype wire

@@ -59,7 +59,7 @@ Liberty (`lib/us_hs333__tt_025C_1v80.lib`, `lib/us_hs333__ss_100C_1v60.lib`) is
 characterized by the build from the extracted cells in ngspice (`us/char.tcl`,
 `scripts/char.tcl`; 7×7 NLDM tables, index points in `us::charcfg`). The
 flip-flops (`us/char_ff.tcl`) get clock-to-Q tables (CLK transition × Q load),
-setup and hold tables (CLK × D transition, 3×3) by the thesis's definition
+setup and hold tables (CLK × D transition, 2×2) by the thesis's definition
 (the data edge moves toward the clock until clock-to-Q is 1.2× its relaxed
 value), pin and arc energies and leakage; their Verilog models carry a specify
 block with the tt clock-to-Q, setup and hold.
