@@ -115,6 +115,29 @@ proc lib_attr {node name} {
     return ""
 }
 proc nums {s} { return [lmap x [split [join $s ,] ,] { string trim $x }] }
+# a table group -> {index_1 index_2 rows}
+proc lib_table {g} {
+    set i1 [nums [lib_attr $g index_1]]; set i2 [nums [lib_attr $g index_2]]
+    set flat [nums [lib_attr $g values]]
+    set rows {}
+    for {set i 0} {$i < [llength $i1]} {incr i} {
+        lappend rows [lrange $flat [expr {$i*[llength $i2]}] [expr {($i+1)*[llength $i2]-1}]]
+    }
+    return [list $i1 $i2 $rows]
+}
+# subckt ports -> instance nodes: supplies to vdd/0, pins from the map,
+# anything else to a node of its own
+proc inst_nodes {ports map b} {
+    set nodes {}
+    foreach p $ports {
+        switch -- $p {
+            VPWR - VPB { lappend nodes vdd }
+            VGND - VNB { lappend nodes 0 }
+            default { lappend nodes [expr {[dict exists $map $p] ? [dict get $map $p] : "nc${b}_$p"}] }
+        }
+    }
+    return $nodes
+}
 # cell name -> dict in out sense tables{kind {i1 i2 rows}}
 proc lib_arcs {file} {
     set lib [lib_parse [readfile $file]]
@@ -130,13 +153,7 @@ proc lib_arcs {file} {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                     set g [lindex [lib_groups $t $kind] 0]
                     if {$g eq ""} continue
-                    set i1 [nums [lib_attr $g index_1]]; set i2 [nums [lib_attr $g index_2]]
-                    set flat [nums [lib_attr $g values]]
-                    set rows {}
-                    for {set i 0} {$i < [llength $i1]} {incr i} {
-                        lappend rows [lrange $flat [expr {$i*[llength $i2]}] [expr {($i+1)*[llength $i2]-1}]]
-                    }
-                    dict set tabs $kind [list $i1 $i2 $rows]
+                    dict set tabs $kind [lib_table $g]
                 }
                 dict set arcs $cname [dict create in [lib_attr $t related_pin] out [lindex $p 1 0] \
                     sense [lib_attr $t timing_sense] tables $tabs]
@@ -260,18 +277,7 @@ foreach c {tt ss} {
             incr b
             set ramp [expr {$slew / 0.6 * 1e-9}]
             append deck "Vin$b in$b 0 pwl(0 $v0 [format %.6g $T0] $v0 [format %.6g [expr {$T0 + $ramp}]] $v1)\n"
-            set nodes {}
-            foreach p $ports {
-                switch -- $p {
-                    VPWR - VPB { lappend nodes vdd }
-                    VGND - VNB { lappend nodes 0 }
-                    default {
-                        if {$p eq [dict get $a in]} { lappend nodes in$b } \
-                        elseif {$p eq [dict get $a out]} { lappend nodes out$b } \
-                        else { lappend nodes nc${b}_$p }
-                    }
-                }
-            }
+            set nodes [inst_nodes $ports [dict create [dict get $a in] in$b [dict get $a out] out$b] $b]
             append deck "X$b [join $nodes] $sub\nC$b out$b 0 ${load}p\n"
             set h [expr {0.5 * $vdd}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
             append meas "meas tran d$b trig v(in$b) val=$h $inedge=1 targ v(out$b) val=$h $edge=1\n"
@@ -506,17 +512,11 @@ proc lib_ffs {file} {
                 foreach kind {cell_rise cell_fall rise_transition fall_transition rise_constraint fall_constraint} {
                     set g [lindex [lib_groups $t $kind] 0]
                     if {$g eq ""} continue
-                    set i1 [nums [lib_attr $g index_1]]; set i2 [nums [lib_attr $g index_2]]
-                    set flat [nums [lib_attr $g values]]
-                    set rows {}
-                    for {set i 0} {$i < [llength $i1]} {incr i} {
-                        lappend rows [lrange $flat [expr {$i*[llength $i2]}] [expr {($i+1)*[llength $i2]-1}]]
-                    }
                     if {$tt eq "rising_edge"} {
                         dict set r q [lindex $p 1 0]
-                        dict set r cq $kind [list $i1 $i2 $rows]
+                        dict set r cq $kind [lib_table $g]
                     } else {
-                        dict set r cons $tt $kind [list $i1 $i2 $rows]
+                        dict set r cons $tt $kind [lib_table $g]
                     }
                 }
             }
@@ -591,24 +591,10 @@ foreach c {tt ss} {
                 lappend dp [expr {$t - $dr/2}] [expr {$lv * $vdd}] [expr {$t + $dr/2}] [expr {$l * $vdd}]
                 set lv $l
             }
-            set ns {}
-            foreach p $clk { lappend ns $p }
             set clkw [join [lmap {t y} $clk {format "%.6gn %.6g" $t $y}]]
             set dw [join [lmap {t y} $dp {format "%.6gn %.6g" $t $y}]]
             append deck "Vc$b c$b 0 pwl($clkw)\nVd$b d$b 0 pwl($dw)\n"
-            set nodes {}
-            foreach p $ports {
-                switch -- $p {
-                    VPWR - VPB { lappend nodes vdd }
-                    VGND - VNB { lappend nodes 0 }
-                    default {
-                        if {$p eq [dict get $f clk]} { lappend nodes c$b } \
-                        elseif {$p eq [dict get $f d]} { lappend nodes d$b } \
-                        elseif {$p eq [dict get $f q]} { lappend nodes q$b } \
-                        else { lappend nodes nc${b}_$p }
-                    }
-                }
-            }
+            set nodes [inst_nodes $ports [dict create [dict get $f clk] c$b [dict get $f d] d$b [dict get $f q] q$b] $b]
             append deck "X$b [join $nodes] $sub\nC$b q$b 0 ${load}p\n"
             set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
             set td [format %.6gn $t1]
