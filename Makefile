@@ -25,8 +25,13 @@ FNAMES := $(addprefix $(LIB)__,$(FLOPS))
 # "dice_tspc_1" -> "dice_tspc 1": function and drive for us::cell
 fd = $(patsubst %_$(lastword $(subst _, ,$(1))),%,$(1)) $(lastword $(subst _, ,$(1)))
 STAMP  = $(B)/cells/$(1)/.done
+# one part of the spec (dotted path, e.g. limits.sim) as a make dependency:
+# rewritten only when that part changes, so editing one limit re-runs only
+# the checks that read it (scripts/spec.tcl section)
+SPECSRC := spec/$(LIB).tcl us/spec.tcl scripts/spec.tcl
+SPEC     = $(B)/spec/$(1).txt
 
-.PHONY: all test update clean check-env charlib compare-ff
+.PHONY: all test test-run release update clean check-env charlib compare-ff
 # a check that fails leaves no result file behind, so the next run repeats it
 .DELETE_ON_ERROR:
 # cells whose Verilog carries a specify block with delays measured at tt
@@ -35,12 +40,13 @@ all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(
      $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES) $(FNAMES),$(B)/png/$(n).png) \
      $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib
 
+# every tool, the kit (PDK=nokit or a PDK_ROOT without it is refused) and
+# FLOW_HOME, each named when missing (scripts/check_env.sh)
 check-env:
-	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "ERROR: PDK_ROOT is not set or has no sky130A"; exit 1; }
-	@for t in magic netgen klayout xschem ngspice iverilog; do command -v $$t >/dev/null || { echo "ERROR: $$t not found on PATH"; exit 1; }; done
+	@$(SHELL) scripts/check_env.sh
 
 # one Magic run paints, saves, writes GDS, extracts and writes LEF/Verilog
-$(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl
+$(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl | check-env
 	@mkdir -p $(dir $@)
 	US_CELL="$(call fd,$*)" US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$(dir $@)build.log 2>&1 || { tail -5 $(dir $@)build.log; exit 1; }
 	@touch $@
@@ -65,7 +71,7 @@ $(B)/png/%.png: $(B)/cells/%/.done scripts/png.py
 
 # Liberty from ngspice on the extracted cells: one characterization per cell
 # and corner (models loaded once per run), then one library per corner
-CHARDEPS := us/char.tcl us/char_ff.tcl us/template.tcl scripts/char.tcl $(call STAMP,$(LIB)__inv_1)
+CHARDEPS := us/char.tcl us/char_ff.tcl us/template.tcl us/spec.tcl scripts/char.tcl $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,limits.liberty.ff_push) $(call STAMP,$(LIB)__inv_1)
 # the writer: the libraries depend on it, the .tbl files do not
 LIBDEPS  := $(CHARDEPS) us/liberty.tcl
 define CHAR_RULE
@@ -104,9 +110,15 @@ update: all
 	  || cp $(B)/cells/$$n/$$n.$$e cells/$$c/; done; done
 	cp $(B)/lef/$(LIB).lef lef/
 	@mkdir -p lib; for l in tt_025C_1v80 ss_100C_1v60; do cp $(B)/lib/$(LIB)__$$l.lib lib/; done
-	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
+	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
+
+$(B)/spec/%.txt: $(SPECSRC)
+	@tclsh scripts/spec.tcl section $* $@
 
 include tests/tests.mk
+include tests/lib.mk
+include tests/ff.mk
+include tests/family.mk
 include tests/flow.mk
 
 # the report over every check, cells and block
@@ -114,10 +126,29 @@ $(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl
 	@mkdir -p $(dir $@)
 	tclsh tests/report.tcl $(B) $@ $(NAMES) $(FNAMES)
 
-test: all $(B)/reports/signoff.txt $(B)/reports/family_vs_kit.txt
+# make test: every check, then the list of the spec's targets not yet met
+# (tests/targets.tcl).  Its own time is a figure: from a clean build on 2
+# cores it is the 2-core time the spec aims at; otherwise it is noted only.
+test:
+	@start=$$(date +%s); clean=$$([ -e $(B)/cells ] && echo 0 || echo 1); \
+	 $(MAKE) --no-print-directory test-run || exit 1; \
+	 tclsh tests/test_time.tcl $$start $$clean $$(nproc) $(B)/figures/make_test.txt; \
+	 tclsh tests/targets.tcl $(B)/figures $(B)/reports/targets.txt || exit 1; \
+	 cat $(B)/reports/targets.txt; \
+	 p=0; f=0; for r in $(RESULTS) $(BLOCK_RESULTS); do case "$$(head -1 $$r 2>/dev/null)" in PASS*) p=$$((p+1));; *) f=$$((f+1));; esac; done; \
+	 echo "checks: $$p passed, $$f failed"; [ $$f = 0 ]
+
+test-run: all $(B)/reports/signoff.txt $(B)/reports/family_vs_kit.txt $(FIGURES)
 	@cat $(B)/reports/family_vs_kit.txt
 	@cat $(B)/reports/signoff.txt
 	@cmp -s $(B)/reports/signoff.txt reports/signoff.txt || echo "note: reports/signoff.txt differs from the committed copy (make update)"
+
+# a release is tagged only when every target of the spec is met
+release: test
+	@tclsh tests/targets.tcl --release $(B)/figures $(B)/reports/targets.txt \
+	 || { echo "make release: refused: the spec's targets above are not yet met"; exit 1; }
+	@test -n "$(TAG)" || { echo "make release: give the tag, e.g. make release TAG=v1.0"; exit 1; }
+	git tag -a $(TAG) -m "us_hs333 $(TAG): every target of spec/$(LIB).tcl met"
 
 # CharLib (PyPI, in a venv under build/) beside us::char on inv_1 and buf_4 at
 # tt, and our delays beside the kit's: reports/charlib_vs_us.txt (~12 min;
@@ -126,8 +157,9 @@ charlib: all
 	tests/charlib/run.sh
 
 # our flip-flops beside the kit's dfxtp_1 (extracted from the kit GDS into
-# build/kit for the comparison only): reports/ff_vs_dfxtp.txt
-$(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice: scripts/kit_extract.tcl
+# build/kit, for the comparison only: its tt benches give the flip-flop
+# targets' ratios in make test, tests/ff.mk): reports/ff_vs_dfxtp.txt
+$(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice: scripts/kit_extract.tcl $(call SPEC,kit)
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && US_KITCELL=sky130_fd_sc_hs__dfxtp_1 $(MAGIC) $(ROOT)/scripts/kit_extract.tcl >kit_extract.log 2>&1
 	@test -s $@

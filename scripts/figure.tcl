@@ -2,7 +2,9 @@
 # Print figures of the template and the flip-flop router for the tests:
 #   tclsh scripts/figure.tcl side_bands   -> "<met2 band> <met3 band>" (um)
 # (how far every cell keeps met2/met3 from its left and right edges, so the
-# PDN's via stacks on the tap columns keep met2.2/met3.2; us/flop.tcl)
+# PDN's via stacks on the tap columns keep met2.2/met3.2; us/flop.tcl).
+# tests/lefcheck.py fails when a band here is narrower than the spec's
+# limits lef side_band, so the painter and the spec cannot drift apart.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root us template.tcl]
 source [file join $root us flop.tcl]

@@ -4,15 +4,25 @@
 # Env: US_CELLS (one or more cell names; several give a mixed row),
 #      US_NAME (arrangement base name), US_OUT (build folder), US_RES (result file).
 # Writes <US_RES> ("PASS|FAIL taps=N array=M ...") and the arrangements' GDS
-# next to it for the KLayout deck.
+# next to it for the KLayout deck.  FAIL when an arrangement has more errors
+# than the spec allows (limits drc magic_max).
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root us]
 package require us
+source [file join $root us spec.tcl]
 us::template hs333
 set out [file normalize $env(US_OUT)]
 set res [file normalize $env(US_RES)]
 set dir [file dirname $res]
 file mkdir $dir
+# the limit; a spec error is a FAIL that names it
+if {[catch {
+    set max [us::spec limits drc magic_max]
+    if {![string is integer -strict $max] || $max < 0} { error "limits drc magic_max '$max' is not a count" }
+} err]} {
+    set f [open $res w]; puts $f "FAIL spec: $err"; close $f
+    quit -noprompt
+}
 set cells $env(US_CELLS)
 set tap [us::fullname tap 1]
 foreach c [concat $tap $cells] { addpath [file join $out cells $c] }
@@ -48,7 +58,7 @@ foreach a {taps array} {
     # count total" would add every cell in memory, lone cells included)
     set n 0
     foreach {why boxes} [drc listall why] { incr n [llength $boxes] }
-    if {$n != 0} { set fail 1 }
+    if {$n > $max} { set fail 1 }
     append line " $a=$n"
     foreach {why boxes} [drc listall why] { append line " \[$why: [llength $boxes]\]" }
     gds write [file join $dir ${name}_$a.gds]

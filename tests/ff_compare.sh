@@ -16,9 +16,11 @@ done
 net[dfxtp_1]=$B/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice
 area[dfxtp_1]=$(awk '/MACRO sky130_fd_sc_hs__dfxtp_1/{m=1} m&&/SIZE/{printf "%.2f", $2*$4; exit}' \
   "$FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef")
-pids=()
+# no more runs at a time than cores
+ncpu=$(nproc); pids=()
 for c in dfxtp_1 msdff_1 dice_tspc_1 cpser_1; do
   for k in tt ss; do
+    while [ "$(jobs -rp | wc -l)" -ge "$ncpu" ]; do wait -n || true; done
     python3 "$root/tests/benches/ff_func.py" $c $k --netlist "${net[$c]}" --out "$out" func \
       >"$out/$c.$k.txt" 2>"$out/$c.$k.err" & pids+=($!)
   done

@@ -2,22 +2,29 @@
 # Hardness assertion and the storage-cell damage tests (issue 6), on the
 # extracted netlists with parasitic C.
 #   tests/ff_hard.sh <result>
+# Limits from the spec (limits ff): strike_q, dice_tspc_1_flips_max,
+# msdff_1_flips_min.
 # 1 strike  at QSTRIKE fC (tt and ss), one node at a time, every storage node,
-#           both stored values, both clock phases: dice_tspc_1 must hold in
-#           every case, msdff_1 must flip in at least one.
+#           both stored values, both clock phases: dice_tspc_1 may flip in at
+#           most dice_tspc_1_flips_max cases, msdff_1 must flip in at least
+#           msdff_1_flips_min.
 # 2 swap    dice_tspc_1 with D and CLK swapped (the two pin nets exchanged in
 #           copies of its extractions): LVS and the functional test must fail.
 # 3 gatecut dice_tspc_1 with the gate of M17 (X3 pull-down, gate X0) cut from
 #           X0 in the schematic netlist and the extraction alike (a floating
 #           gate, held by 1 TOhm to VGND in simulation): LVS still matches,
-#           and a single-node strike at QSTRIKE must now flip.
+#           and a single-node strike at QSTRIKE must now flip in more cases
+#           than dice_tspc_1_flips_max (the limit the intact cell meets).
 set -u
 res=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 B=$root/build
 out=$(dirname "$res")/ff_hard
 mkdir -p "$out"
-QSTRIKE=20
+spec() { tclsh "$root/scripts/spec.tcl" get limits ff "$1"; }
+if ! QSTRIKE=$(spec strike_q) || ! DMAX=$(spec dice_tspc_1_flips_max) || ! MMIN=$(spec msdff_1_flips_min); then
+  echo "FAIL storage-cell hardness and damage tests: limits ff not read from the spec" >"$res"; cat "$res"; exit 1
+fi
 dice=us_hs333__dice_tspc_1; ms=us_hs333__msdff_1
 bench() { python3 "$root/tests/benches/ff_func.py" "$@" 2>>"$out/stderr.txt"; }
 lines=(); bad=0
@@ -29,10 +36,11 @@ for c in tt ss; do
   m=$(bench msdff_1 $c --netlist $B/cells/$ms/$ms.pex.spice --qmax $QSTRIKE --fixed --out $out strike)
   dn=$(grep -c 'node' <<<"$d"); df=$(grep -c FLIP <<<"$d")
   mn=$(grep -c 'node' <<<"$m"); mf=$(grep -c FLIP <<<"$m")
-  if [ "$dn" -eq 16 ] && [ "$df" -eq 0 ] && [ "$mn" -eq 24 ] && [ "$mf" -gt 0 ]; then
-    say "PASS strike $c at $QSTRIKE fC: dice_tspc_1 holds in $dn/$dn cases, msdff_1 flips in $mf/$mn"
+  # 16 and 24 cases: 4 and 6 storage nodes x 2 values x 2 clock phases (every case ran)
+  if [ "$dn" -eq 16 ] && [ "$df" -le "$DMAX" ] && [ "$mn" -eq 24 ] && [ "$mf" -ge "$MMIN" ]; then
+    say "PASS strike $c at $QSTRIKE fC: dice_tspc_1 flips in $df/$dn cases (max $DMAX), msdff_1 in $mf/$mn (min $MMIN)"
   else
-    say "FAIL strike $c at $QSTRIKE fC: dice_tspc_1 flips in $df/$dn cases, msdff_1 in $mf/$mn"
+    say "FAIL strike $c at $QSTRIKE fC: dice_tspc_1 flips in $df/$dn cases (max $DMAX), msdff_1 in $mf/$mn (min $MMIN)"
   fi
 done
 
@@ -62,10 +70,11 @@ ncut=$(grep -c ' X0cut ' $gc/$dice.lvs.spice); nsch=$(grep -c ' X0cut ' $gc/sch.
 "$root/tests/lvs.sh" $gc/$dice.lvs.spice $gc/sch.spice $dice $gc/lvs.txt >/dev/null 2>&1
 s=$(bench dice_tspc_1 tt --netlist $gc/$dice.pex.spice --qmax $QSTRIKE --fixed --out $gc strike)
 sf=$(grep -c FLIP <<<"$s")
-if [ "$ncut" -eq 1 ] && [ "$nsch" -eq 1 ] && grep -q ^PASS $gc/lvs.txt && [ "$sf" -gt 0 ]; then
-  say "PASS M17 gate cut: LVS still matches, strike at $QSTRIKE fC now flips in $sf/16 cases"
+sn=$(grep -c 'node' <<<"$s")
+if [ "$ncut" -eq 1 ] && [ "$nsch" -eq 1 ] && grep -q ^PASS $gc/lvs.txt && [ "$sn" -eq 16 ] && [ "$sf" -gt "$DMAX" ]; then
+  say "PASS M17 gate cut: LVS still matches, strike at $QSTRIKE fC now flips in $sf/$sn cases (max $DMAX)"
 else
-  say "FAIL M17 gate cut: cut devices layout=$ncut schematic=$nsch, LVS [$(cut -c1-30 $gc/lvs.txt)], flips $sf/16"
+  say "FAIL M17 gate cut: cut devices layout=$ncut schematic=$nsch, LVS [$(cut -c1-30 $gc/lvs.txt)], flips $sf/$sn (max $DMAX)"
 fi
 
 if [ $bad -eq 0 ]; then echo "PASS storage-cell hardness and damage tests" >"$res"; else echo "FAIL storage-cell hardness and damage tests" >"$res"; fi

@@ -3,18 +3,38 @@
 # layout's shapes on that layer, inside the very shape (connected region)
 # that carries the pin's label: every rect on a shape, and for every pin at
 # least one rect on the shape its label sits on (a supply pin's li1 rects
-# reach its labelled met1 rail through mcons).  With -rd bands="B2 B3" the
-# layout's met2 / met3 must also stay B2 / B3 um inside the cell's left and
-# right edges (the side bands: the PDN's via stacks on the tap columns,
-# scripts/figure.tcl side_bands).  The first line of RESULT is PASS or FAIL.
-import re
+# reach its labelled met1 rail through mcons).  The layout's met2 / met3 must
+# also stay the spec's side bands (limits lef side_band, um) inside the cell's
+# left and right edges: the PDN's via stacks on the tap columns.  -rd
+# bands="B2 B3" is the painter's met2 / met3 band (scripts/figure.tcl
+# side_bands, us/flop.tcl); a painter's band narrower than the spec's limit
+# is a FAIL too, so the two cannot drift apart silently.  The first line of
+# RESULT is PASS or FAIL.
+import os
+import sys
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402 (tests/spec.py)
+
 LAYERS = {"li1": 67, "met1": 68, "met2": 69}
+BAND_LAYERS = {"met2": 69, "met3": 70}
 lef, gds, cell, result = lef, gds, cell, result  # noqa: F821 (set by -rd)
 bands = globals().get("bands", "")
 lines = []
 try:
+    # the spec's side bands; the painter's, in the same layer order
+    limit = {k: float(v) for k, v in spec.as_dict(spec.get("limits", "lef", "side_band")).items()}
+    for lname in limit:
+        if lname not in BAND_LAYERS:
+            raise RuntimeError("spec limits lef side_band: unknown layer %s" % lname)
+    painter = bands.split()
+    if len(painter) != 2:
+        raise RuntimeError("need -rd bands=\"<met2> <met3>\" (scripts/figure.tcl side_bands), got '%s'" % bands)
+    painter = dict(zip(("met2", "met3"), (float(v) for v in painter)))
+    for lname in painter:
+        if lname not in limit:
+            raise RuntimeError("spec: no 'limits lef side_band %s' (the painter keeps one)" % lname)
     pins = {}
     size = None
     pin = layer = None
@@ -64,20 +84,21 @@ try:
             checked += 1
         if not pin_labelled:
             bad.append("pin %s: no rect on the shape labelled %s" % (p, p))
-    band_note = ""
-    if bands:
-        w = round(size[0] / dbu)
-        near = []
-        for lname, num, b in (("met2", 69, float(bands.split()[0])), ("met3", 70, float(bands.split()[1]))):
-            reg = pya.Region(top.begin_shapes_rec(ly.layer(num, 20)))
-            if reg.is_empty():
-                continue
-            bb = reg.bbox()
-            gap = min(bb.left, w - bb.right) * dbu
-            near.append("%s %.3f" % (lname, gap))
-            if gap < b - 1e-6:
-                bad.append("%s %.3f um from a side edge, inside its side band %.3f" % (lname, gap, b))
-        band_note = ", side bands %s kept" % bands + (" (nearest: %s)" % ", ".join(near) if near else "")
+    w = round(size[0] / dbu)
+    near = []
+    for lname, b in limit.items():
+        if lname in painter and painter[lname] < b - 1e-6:
+            bad.append("painter's %s side band %.3f narrower than the spec's %.3f" % (lname, painter[lname], b))
+        reg = pya.Region(top.begin_shapes_rec(ly.layer(BAND_LAYERS[lname], 20)))
+        if reg.is_empty():
+            continue
+        bb = reg.bbox()
+        gap = min(bb.left, w - bb.right) * dbu
+        near.append("%s %.3f" % (lname, gap))
+        if gap < b - 1e-6:
+            bad.append("%s %.3f um from a side edge, inside its side band %.3f" % (lname, gap, b))
+    band_note = ", side bands %s kept" % " ".join("%.3f" % limit[k] for k in sorted(limit)) \
+        + (" (nearest: %s)" % ", ".join(near) if near else "")
     if not pins:
         bad.append("no pin shapes on li1/met1 in %s" % lef)
     if bad:

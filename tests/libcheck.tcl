@@ -1,69 +1,93 @@
 #!/usr/bin/env tclsh
-# Checks of the Liberty files written by us::liberty (us/char.tcl).
+# Checks of the Liberty files written by us::liberty (us/char.tcl), in parts
+# that make runs as separate jobs (tests/lib.mk), so that make -j spreads the
+# re-simulations over the cores:
 #
-#   tclsh tests/libcheck.tcl ?<result-file>?
+#   tclsh tests/libcheck.tcl plan DIR                  parse the Liberty files, seeded picks
+#   tclsh tests/libcheck.tcl resim DIR CORNER OUT K/N|CELL ?CELL ..?
+#                                                      check 2's benches of group K of N
+#                                                      (or of the cells given)
+#   tclsh tests/libcheck.tcl ff DIR CORNER OUT CELL ?CELL ..?
+#                                                      check 7's benches of a group of flip-flops
+#   tclsh tests/libcheck.tcl sta|badinput|det DIR      checks 1, 5, 6
+#   tclsh tests/libcheck.tcl gather DIR RESULT PART ?PART ..?
+#                                                      judge 2, 3, 4, 7 on the resim/ff parts;
+#                                                      collect 1, 5, 6
 #
-# Inputs : build/lib/us_hs333__tt_025C_1v80.lib, build/lib/us_hs333__ss_100C_1v60.lib,
+# DIR    : build/test/libcheck (plan.tcl, the resim and ff parts, sta.txt,
+#          badinput.txt, det.txt, and the scratch of each part: decks and
+#          logs in a folder named as the part, the damaged Liberty copy).
+# Inputs : build/lib/us_hs333__<lib>.lib of every corner of the spec,
 #          build/cells/<cell>/<cell>.pex.spice, tests/cases/libcheck_netlist.v,
-#          tests/cases/libcheck.sdc
-# Output : <result-file> (default build/test/libcheck/libcheck.txt), one line per
-#          check starting with PASS or FAIL; exit 0 when all pass, 1 otherwise.
-# Scratch: build/test/libcheck/ (sta scripts and logs, ngspice decks and logs,
-#          the damaged Liberty copies).
+#          tests/cases/libcheck.sdc; limits, corners and the model library
+#          from the spec (us/spec.tcl; US_SPEC names another copy).
+# Output : RESULT (build/test/libcheck.txt), one line per check starting with
+#          PASS or FAIL; gather exits 0 when all pass, 1 otherwise.  The
+#          simulation parts write measured values only; gather judges them,
+#          so a limit change re-runs the judgement, not the simulations.
 #
-#  1 sta      OpenSTA reads each Liberty with no warning or error, links the
-#             netlist and reports the path in -> u1 -> u2 -> u3 -> u4 -> out.
+#  1 sta      OpenSTA reads each Liberty with at most sta_warnings_max
+#             warning or error lines, links the netlist and reports the path
+#             in -> u1 -> u2 -> u3 -> u4 -> out.
 #  2 resim    for every cell with an arc: one arc (input edge -> output edge)
 #             chosen by a generator seeded with (cell index + SEED), simulated
-#             again by an independent bench (its own deck, fixed 0.25 ps step)
-#             at one grid point and one point between grid points; delay and
-#             transition must match the table (bilinear interpolation off the
-#             grid) within 10 % of the simulated value.  Both corners.
-#  3 damage   a copy of the Liberty with one delay value (the one check 2
-#             compares at the grid point of one seeded cell) halved must make
-#             check 2 fail.
+#             again by an independent bench (its own deck per group of
+#             cells and corner, fixed 0.25 ps step) at one grid point and one point
+#             between grid points; delay and transition must match the table
+#             (bilinear interpolation off the grid) within tol of the
+#             simulated value.  Every corner.
+#  3 damage   a copy of the first corner's Liberty with one delay value (the
+#             one check 2 compares at the grid point of one seeded cell)
+#             halved must make check 2 fail.
 #  4 ss>tt    every arc slower at ss: every transition entry, and every delay
 #             entry where the input transition is no longer than the tt output
-#             transition, is larger at ss than at tt (see the check for why the
-#             ramp-set delay entries cannot be judged); a damaged copy must fail.
-#  5 badinput scripts/char.tcl on an unknown corner, a malformed -load, a cell
+#             transition, is larger at ss than ss_slower x tt (see the check
+#             for why the ramp-set delay entries cannot be judged); a damaged
+#             copy must fail.
+#  5 badinput scripts/char.tcl on a made-up corner, a malformed -load, a cell
 #             without build files: exit non-zero, an error naming the culprit,
 #             nothing written under build/char or build/lib.
-#  6 determinism  inv_1 characterized again at tt (scratch output folder) gives
-#             a byte-identical .tbl; us::liberty run again on the .tbl files
-#             gives byte-identical Liberty files.
+#  6 determinism  inv_1 characterized again at the first corner (scratch
+#             output folder) gives a byte-identical .tbl; us::liberty run
+#             again on the .tbl files gives byte-identical Liberty files.
 #  7 flip-flops  for every cell with an ff group, an independent bench (its
-#             own deck, all cells in one circuit per corner): clock-to-Q rise
-#             and fall and Q transitions at one seeded grid point within 10 %
-#             of the table; and for two of setup/hold x data edge (seeded per
-#             cell; tt and ss take the other two) at the
-#             middle of the constraint grid: with the data edge at the table
-#             value the right value is captured with clock-to-Q <= 1.2 x the
-#             relaxed one (+10 %), and with the data edge FF_MARGIN closer to
-#             the clock it is not (wrong value, or clock-to-Q > 1.2 x).
+#             own deck per group and corner): clock-to-Q rise and fall and Q
+#             transitions at one seeded grid point within tol of the table;
+#             and for two of setup/hold x data edge (seeded per cell; the
+#             corners take different pairs) at the middle of the constraint
+#             grid: with the data edge at the table value the right value is
+#             captured (Q within ff_capture x VDD of its rail) with
+#             clock-to-Q <= ff_push x the relaxed one (+tol), and with the
+#             data edge ff_margin closer to the clock it is not (wrong value,
+#             or clock-to-Q > ff_push x).
 
 set ROOT [file normalize [file join [file dirname [info script]] ..]]
+source [file join $ROOT us spec.tcl]
 set LIB  us_hs333
-set LIBS [dict create tt [file join $ROOT build lib ${LIB}__tt_025C_1v80.lib] \
-                      ss [file join $ROOT build lib ${LIB}__ss_100C_1v60.lib]]
-set CORNERS {tt {lib tt vdd 1.80 temp 25} ss {lib ss vdd 1.60 temp 100}}
-set MODELLIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+# seed of every pick; bench settings: re-simulation step, flip-flop step
+# ceiling and the time CLK stays at each level (ns)
 set SEED 7919
-set TOL 0.10
 set TSTEP 0.25e-12
-# check 7: flip-flop constraint margin (ns), push-out factor of the
-# definition, step ceiling and the time CLK stays at each level (ns)
-set FF_MARGIN 0.1
-set FF_PUSH 1.2
 set FF_TMAX 2e-12
 set FF_HOLDT 2.0
-set RESULT [expr {[llength $argv] ? [file normalize [lindex $argv 0]] \
-                      : [file join $ROOT build test libcheck libcheck.txt]}]
-set SCRATCH [file join [file dirname $RESULT] scratch]
-file mkdir $SCRATCH
+# check 4 compares the slow corner with the typical one; check 5's corner
+# is one no kit has
+set SLOW ss
+set TYP  tt
+set NOCORNER nocorner
 
 proc readfile {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
-proc writefile {f t} { set h [open $f w]; puts -nonewline $h $t; close $h }
+# written through a temp file: a part killed half-way leaves no result
+proc writefile {f t} {
+    file mkdir [file dirname $f]
+    set h [open $f.tmp w]; puts -nonewline $h $t; close $h
+    file rename -force $f.tmp $f
+}
+# corners of the spec, in its order; the Liberty file of each
+proc corners {} { return [dict keys [us::spec corners]] }
+proc libfile {c} {
+    return [file join $::ROOT build lib ${::LIB}__[dict get [us::spec::corner $c] lib].lib]
+}
 
 # ------------------------------------------------------------ Liberty reader
 # node = {type args attrs groups}; attrs: list of {name value}, value of a
@@ -174,330 +198,7 @@ proc bilinear {i1 i2 rows x y} {
     return [expr {(1-$fx)*(1-$fy)*$v00 + (1-$fx)*$fy*$v01 + $fx*(1-$fy)*$v10 + $fx*$fy*$v11}]
 }
 
-# ------------------------------------------------------------ results
-set results {}
-proc result {ok text} {
-    lappend ::results "[expr {$ok ? "PASS" : "FAIL"}] $text"
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $text"
-}
-proc finish {} {
-    writefile $::RESULT "[join $::results \n]\n"
-    exit [expr {[llength [lsearch -all $::results FAIL*]] ? 1 : 0}]
-}
-foreach c {tt ss} {
-    if {![file isfile [dict get $LIBS $c]]} {
-        result 0 "inputs: missing [dict get $LIBS $c] (run the characterization and us::liberty first)"
-        finish
-    }
-}
-
-# ------------------------------------------------------------ 1 sta
-set ok 1; set figs {}
-foreach c {tt ss} {
-    set scr [file join $SCRATCH sta_$c.tcl]
-    writefile $scr "read_liberty [dict get $LIBS $c]
-read_verilog [file join $ROOT tests cases libcheck_netlist.v]
-link_design libcheck
-read_sdc [file join $ROOT tests cases libcheck.sdc]
-report_checks -path_delay max -fields {slew cap input_pins} -digits 4
-"
-    set rc [catch {exec sta -no_init -exit $scr 2>@1} out]
-    writefile [file join $SCRATCH sta_$c.log] $out\n
-    set bad [lsearch -all -inline -regexp [split $out \n] {(?i)warning|error}]
-    set missing {}
-    foreach pin {u1/A u1/Y u2/A u2/X u3/A u3/X u4/A u4/Y} {
-        if {[string first $pin $out] < 0} { lappend missing $pin }
-    }
-    if {$rc || [llength $bad] || [llength $missing] || ![regexp {([-0-9.]+)\s+slack} $out -> slack]} {
-        set ok 0
-        lappend figs "$c: rc=$rc [llength $bad] warning/error lines [lrange $bad 0 1] missing pins {$missing}"
-    } else {
-        regexp {([0-9.]+)\s+data arrival time} $out -> arr
-        lappend figs "$c: arrival ${arr} ns slack ${slack} ns"
-    }
-}
-result $ok "1 sta: both Liberty files read with no warning, path in->u1..u4->out reported ([join $figs {; }])"
-
-# ------------------------------------------------------------ 2 resim
-set ARCS [dict create]
-foreach c {tt ss} { dict set ARCS $c [lib_arcs [dict get $LIBS $c]] }
-set cells [lsort [dict keys [dict get $ARCS tt]]]
-if {![llength $cells]} { result 0 "2 resim: no cell with an arc in the tt Liberty"; finish }
-
-# seeded choice per cell: output edge, grid point, off-grid point
-# seeding: the seed is spread by a multiplicative hash so that neighbouring
-# cell indices do not get correlated first draws
-proc seed {s} { set ::rs [expr {($s * 2654435761) % 2147483648}]; rng; rng; rng }
-proc rng {} { set ::rs [expr {(1103515245 * $::rs + 12345) % 2147483648}]; return [expr {$::rs / 2147483648.0}] }
-set picks {}
-set k 0
-foreach cell $cells {
-    seed [expr {$k + $SEED}]
-    set a [dict get $ARCS tt $cell]
-    set tb [dict get $a tables cell_rise]
-    lassign $tb i1 i2
-    set n1 [llength $i1]; set n2 [llength $i2]
-    set edge [expr {[rng] < 0.5 ? "rise" : "fall"}]
-    set gi [expr {int([rng] * $n1)}]; set gj [expr {int([rng] * $n2)}]
-    set oa [expr {int([rng] * ($n1 - 1))}]; set ob [expr {int([rng] * ($n2 - 1))}]
-    set fx [expr {0.25 + 0.5 * [rng]}]; set fy [expr {0.25 + 0.5 * [rng]}]
-    set ox [format %.6g [expr {[lindex $i1 $oa] + $fx * ([lindex $i1 [expr {$oa+1}]] - [lindex $i1 $oa])}]]
-    set oy [format %.6g [expr {[lindex $i2 $ob] + $fy * ([lindex $i2 [expr {$ob+1}]] - [lindex $i2 $ob])}]]
-    dict set picks $cell [dict create edge $edge grid [list $gi $gj] \
-        points [list grid [list [lindex $i1 $gi] [lindex $i2 $gj]] off [list $ox $oy]]]
-    incr k
-}
-
-# one deck per corner: every (cell, point) is its own bench in one circuit,
-# all input edges at T0, a fixed time step
-set T0 0.1e-9
-proc subckt_ports {file} {
-    foreach line [split [readfile $file] \n] {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} { return [list $n $rest] }
-    }
-    error "no .subckt in $file"
-}
-set SIM {}
-set pipes {}
-foreach c {tt ss} {
-    set cc [dict get $CORNERS $c]; set vdd [dict get $cc vdd]
-    set deck "* libcheck re-simulation, corner $c\n.lib \"$MODELLIB\" [dict get $cc lib]\n.temp [dict get $cc temp]\n"
-    append deck "Vdd vdd 0 dc $vdd\n"
-    set meas ""; set tend 0.0; set b 0
-    foreach cell $cells {
-        set pex [file join $ROOT build cells $cell $cell.pex.spice]
-        append deck ".include \"$pex\"\n"
-        lassign [subckt_ports $pex] sub ports
-        set a [dict get $ARCS $c $cell]
-        set edge [dict get $picks $cell edge]
-        set inedge [expr {[dict get $a sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
-        set v0 [expr {$inedge eq "rise" ? 0 : $vdd}]; set v1 [expr {$vdd - $v0}]
-        foreach {pt xy} [dict get $picks $cell points] {
-            lassign $xy slew load
-            incr b
-            set ramp [expr {$slew / 0.6 * 1e-9}]
-            append deck "Vin$b in$b 0 pwl(0 $v0 [format %.6g $T0] $v0 [format %.6g [expr {$T0 + $ramp}]] $v1)\n"
-            set nodes [inst_nodes $ports [dict create [dict get $a in] in$b [dict get $a out] out$b] $b]
-            append deck "X$b [join $nodes] $sub\nC$b out$b 0 ${load}p\n"
-            set h [expr {0.5 * $vdd}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
-            append meas "meas tran d$b trig v(in$b) val=$h $inedge=1 targ v(out$b) val=$h $edge=1\n"
-            if {$edge eq "rise"} {
-                append meas "meas tran s$b trig v(out$b) val=$lo rise=1 targ v(out$b) val=$hi rise=1\n"
-            } else {
-                append meas "meas tran s$b trig v(out$b) val=$hi fall=1 targ v(out$b) val=$lo fall=1\n"
-            }
-            # window: 4x the table's delay + transition after the ramp
-            set ds [expr {[bilinear {*}[dict get $a tables cell_$edge] $slew $load] + [bilinear {*}[dict get $a tables ${edge}_transition] $slew $load]}]
-            set tend [expr {max($tend, $T0 + $ramp + 4.0 * $ds * 1e-9 + 0.2e-9)}]
-            dict set SIM $c $cell $pt bench $b
-        }
-    }
-    append deck ".control\ntran [format %.4g $TSTEP] [format %.6g $tend] 0 [format %.4g $TSTEP]\n$meas.endc\n.end\n"
-    set dir [file join $SCRATCH resim_$c]
-    file mkdir $dir
-    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    writefile [file join $dir resim.sp] $deck
-    set here [pwd]; cd $dir
-    dict set pipes $c [open "|ngspice -b resim.sp 2>@1" r]
-    cd $here
-}
-foreach c {tt ss} {
-    set out [read [dict get $pipes $c]]
-    catch {close [dict get $pipes $c]}
-    writefile [file join $SCRATCH resim_$c resim.log] $out
-    set vals {}
-    foreach line [split $out \n] {
-        if {[regexp {^\s*([ds]\d+)\s+=\s+([-+0-9.eE]+)} $line -> n v]} { dict set vals $n $v }
-    }
-    dict for {cell pts} [dict get $SIM $c] {
-        dict for {pt d} $pts {
-            set b [dict get $d bench]
-            foreach m {d s} { dict set SIM $c $cell $pt $m [expr {[dict exists $vals $m$b] ? [dict get $vals $m$b] * 1e9 : ""}]}
-        }
-    }
-}
-
-# compare the simulations with one pair of parsed Liberty files
-proc compare {arcs} {
-    set fails {}; set worst 0.0; set n 0
-    foreach c {tt ss} {
-        foreach cell $::cells {
-            set a [dict get $arcs $c $cell]
-            set edge [dict get $::picks $cell edge]
-            foreach {pt xy} [dict get $::picks $cell points] {
-                lassign $xy slew load
-                foreach {m kind} [list d cell_$edge s ${edge}_transition] {
-                    set sim [dict get $::SIM $c $cell $pt $m]
-                    set tab [bilinear {*}[dict get $a tables $kind] $slew $load]
-                    incr n
-                    if {$sim eq "" || $sim <= 0} {
-                        lappend fails "$c $cell $kind @($slew,$load): no simulated value"; continue
-                    }
-                    set err [expr {abs($tab - $sim) / abs($sim)}]
-                    set worst [expr {max($worst, $err)}]
-                    if {[info exists ::env(LIBCHECK_VERBOSE)]} { puts [format "  %s %s %s %s @(%s,%s) table %.5f sim %.5f %.2f%%" $c $cell $kind $pt $slew $load $tab $sim [expr {100*$err}]] }
-                    if {$err > $::TOL} {
-                        lappend fails [format "%s %s %s %s @(%s ns,%s pF): table %.4f sim %.4f (%.1f %%)" \
-                            $c $cell $kind $pt $slew $load $tab $sim [expr {100 * $err}]]
-                    }
-                }
-            }
-        }
-    }
-    return [list $fails $worst $n]
-}
-lassign [compare $ARCS] fails worst n
-result [expr {![llength $fails]}] [format "2 resim: %d values (%d cells x 2 points x delay+transition x tt,ss), worst %.2f %% (limit %.0f %%)%s" \
-    $n [llength $cells] [expr {100 * $worst}] [expr {100 * $TOL}] [expr {[llength $fails] ? ": [join [lrange $fails 0 4] {; }]" : ""}]]
-
-# ------------------------------------------------------------ 3 damage
-# the seeded cell's grid-point delay of check 2, halved in a copy (tt)
-seed $SEED
-set dcell [lindex $cells [expr {int([rng] * [llength $cells])}]]
-set dedge [dict get $picks $dcell edge]
-lassign [dict get $picks $dcell grid] gi gj
-set text [readfile [dict get $LIBS tt]]
-set cstart [string first "cell (\"$dcell\")" $text]
-set tstart [string first "cell_$dedge (" $text $cstart]
-set vstart [string first "values (" $text $tstart]
-set vend [string first ");" $text $vstart]
-set block [string range $text $vstart [expr {$vend + 1}]]
-set flat [regexp -all -inline {[-+]?[0-9]+\.[0-9]+} $block]
-set n2 [llength [lindex [dict get $ARCS tt $dcell tables cell_$dedge] 1]]
-set idx [expr {$gi * $n2 + $gj}]
-set old [lindex $flat $idx]
-set k 0
-set newblock [regsub -all {[-+]?[0-9]+\.[0-9]+} $block {[cnt &]}]
-proc cnt {v} { global k idx; set r [expr {$k == $idx ? [format %.6f [expr {$v / 2.0}]] : $v}]; incr k; return $r }
-set newblock [subst -novariables -nobackslashes $newblock]
-set dtext [string replace $text $vstart [expr {$vend + 1}] $newblock]
-set dfile [file join [file dirname $RESULT] damaged_tt.lib]
-writefile $dfile $dtext
-if {$cstart < 0 || $tstart < 0 || $dtext eq $text} {
-    result 0 "3 damage: could not halve cell_$dedge\[$gi\]\[$gj\] of $dcell in a copy"
-} else {
-    set DARCS [dict create tt [lib_arcs $dfile] ss [dict get $ARCS ss]]
-    lassign [compare $DARCS] dfails
-    set caught [lsearch -all -inline $dfails "tt $dcell cell_$dedge grid *"]
-    result [expr {[llength $caught] > 0}] "3 damage: $dcell cell_$dedge\[$gi\]\[$gj\] $old -> [format %.6f [expr {$old / 2.0}]] in [file tail $dfile]: check 2 [expr {[llength $caught] ? "fails: [lindex $caught 0]" : "does NOT fail"}]"
-}
-
-# ------------------------------------------------------------ 4 ss > tt
-# Every arc slower at ss.  Transitions: every entry.  Delays: every entry
-# where the cell, not the input ramp, sets the output edge, i.e. the input
-# transition is no longer than the output transition at tt.  Where the input
-# is slower than the output, the 50 %-50 % delay is mostly the time the input
-# ramp takes from 50 % to the cell's switching threshold; that threshold, as
-# a fraction of VDD, moves with corner, so the delay can shrink at ss (the
-# kit's own hs inv_1 cell_rise at 1.5 ns, 0 pF: tt 0.1346 ns, ss 0.0643 ns).
-# Those entries are counted and listed, not judged.
-proc slower {arcs} {
-    set bad {}; set n 0; set nramp 0; set minr 1e9; set ramp {}
-    foreach cell [lsort [dict keys [dict get $arcs tt]]] {
-        foreach {kind tkind} {cell_rise rise_transition cell_fall fall_transition
-                              rise_transition {} fall_transition {}} {
-            lassign [dict get $arcs tt $cell tables $kind] i1 - rt
-            set rs [lindex [dict get $arcs ss $cell tables $kind] 2]
-            set tr [expr {$tkind eq "" ? {} : [lindex [dict get $arcs tt $cell tables $tkind] 2]}]
-            if {[llength $rt] != [llength $rs]} { lappend bad "$cell $kind: table sizes differ"; continue }
-            set i 0
-            foreach r1 $rt r2 $rs {
-                set j 0
-                foreach a $r1 b $r2 {
-                    if {$tkind ne "" && [lindex $i1 $i] > [lindex $tr $i $j]} {
-                        incr nramp
-                        if {!($b > $a)} { lappend ramp "$cell $kind\[$i\]\[$j\]" }
-                    } else {
-                        incr n
-                        if {!($b > $a)} { lappend bad "$cell $kind\[$i\]\[$j\]: ss $b <= tt $a" }
-                        if {$a > 0} { set minr [expr {min($minr, $b / $a)}] }
-                    }
-                    incr j
-                }
-                incr i
-            }
-        }
-    }
-    return [list $bad $n $nramp $minr $ramp]
-}
-lassign [slower $ARCS] bad n nramp minr ramp
-set txt [format "4 ss>tt: %d entries judged (all transitions; delays with input slew <= tt output transition), %d not slower at ss, smallest ss/tt %.3f; %d ramp-set delay entries not judged, %d of them smaller at ss" \
-    $n [llength $bad] $minr $nramp [llength $ramp]]
-if {[llength $bad]} { append txt ": [join [lrange $bad 0 4] {; }]" }
-# the judged part must be able to fail: a copy of ss with one judged delay
-# entry (inv_1 cell_fall at the smallest slew, largest load) set to 0.9 x tt
-set dcell ${LIB}__inv_1
-set D $ARCS
-set tab [dict get $D ss $dcell tables cell_fall]
-set last [expr {[llength [lindex $tab 1]] - 1}]
-set tv [lindex [dict get $D tt $dcell tables cell_fall] 2 0 $last]
-lset tab 2 0 $last [expr {0.9 * $tv}]
-dict set D ss $dcell tables cell_fall $tab
-set dbad [lindex [slower $D] 0]
-set caught [expr {[llength $dbad] == [llength $bad] + 1}]
-append txt "; damaged ss copy ($dcell cell_fall\[0\]\[$last\] = 0.9 x tt) [expr {$caught ? "caught" : "NOT caught"}]"
-result [expr {![llength $bad] && $caught}] $txt
-
-# ------------------------------------------------------------ 5 bad input
-proc snapshot {} {
-    set s {}
-    foreach d [list [file join $::ROOT build char] [file join $::ROOT build lib]] {
-        foreach f [glob -nocomplain -directory $d -type f *.lib */*.tbl] {
-            lappend s [list $f [file size $f] [file mtime $f]]
-        }
-    }
-    return [lsort $s]
-}
-set before [snapshot]
-set cases {
-    {{inv_1 ff}                       {unknown corner 'ff'}}
-    {{inv_1 tt -load {inv_1 5}}       {malformed -load 'inv_1 5'}}
-    {{inv_1 tt -load {foo x5}}        {unknown cell 'foo'}}
-    {{nand_1 tt}                      {us_hs333__nand_1.pex.spice}}
-    {{--lib ff inv_1}                 {unknown corner 'ff'}}
-    {{--lib tt inv_1 nand_1}          {us_hs333__nand_1.tbl}}
-}
-set bad {}
-foreach cs $cases {
-    lassign $cs args want
-    set rc [catch {exec tclsh [file join $ROOT scripts char.tcl] {*}$args} out]
-    if {!$rc || [string first $want $out] < 0} { lappend bad "{$args}: rc=$rc '[string range $out 0 80]'" }
-}
-set after [snapshot]
-if {$before ne $after} { lappend bad "files under build/char or build/lib changed" }
-result [expr {![llength $bad]}] "5 badinput: [llength $cases] bad calls of scripts/char.tcl exit non-zero naming the culprit, nothing written[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
-
-# ------------------------------------------------------------ 6 determinism
-set D [file join $SCRATCH det]
-file delete -force $D
-file mkdir [file join $D char tt] [file join $D char ss]
-file link -symbolic [file join $D cells] [file join $ROOT build cells]
-set names {}
-foreach c {tt ss} {
-    foreach f [glob -directory [file join $ROOT build char $c] *.tbl] {
-        file copy $f [file join $D char $c]
-        if {$c eq "tt"} { lappend names [file rootname [file tail $f]] }
-    }
-}
-file delete [file join $D char tt ${LIB}__inv_1.tbl]
-set script "source [file join $ROOT us template.tcl]; source [file join $ROOT us char.tcl]
-set us::outdir $D
-us::char inv_1 -corners tt
-us::liberty tt $names
-us::liberty ss $names
-"
-writefile [file join $D det.tcl] $script
-set rc [catch {exec tclsh [file join $D det.tcl] 2>@1} out]
-set diff {}
-if {$rc} { lappend diff "rerun failed: [string range $out 0 200]" }
-foreach {a b} [list [file join $ROOT build char tt ${LIB}__inv_1.tbl] [file join $D char tt ${LIB}__inv_1.tbl] \
-                   [dict get $LIBS tt] [file join $D lib [file tail [dict get $LIBS tt]]] \
-                   [dict get $LIBS ss] [file join $D lib [file tail [dict get $LIBS ss]]]] {
-    if {![file isfile $b] || [readfile $a] ne [readfile $b]} { lappend diff "[file tail $a] differs" }
-}
-result [expr {![llength $diff]}] "6 determinism: inv_1 tt .tbl re-characterized and both Liberty files regenerated byte-identical[expr {[llength $diff] ? ": [join $diff {; }]" : ""}]"
-# ------------------------------------------------------------ 7 flip-flops
-# cell -> dict clk d q cq{kind {i1 i2 rows}} cons{setup_rising {rise {..} fall {..}} ...}
+# flip-flops: cell -> dict clk d q cq{kind {i1 i2 rows}} cons{setup_rising {rise {..} fall {..}} ...}
 proc lib_ffs {file} {
     set lib [lib_parse [readfile $file]]
     set ffs {}
@@ -525,23 +226,198 @@ proc lib_ffs {file} {
     }
     return $ffs
 }
-set FFS [dict create tt [lib_ffs [dict get $LIBS tt]] ss [lib_ffs [dict get $LIBS ss]]]
-set ffcells [lsort [dict keys [dict get $FFS tt]]]
-# benches: name -> dict cell kind(cq|cap) ...; one circuit per corner
-set FFB {}
-set fpipes {}
-foreach c {tt ss} {
-    set cc [dict get $CORNERS $c]; set vdd [dict get $cc vdd]
-    set h [expr {0.5 * $vdd}]
-    set deck "* libcheck flip-flop benches, corner $c\n.lib \"$MODELLIB\" [dict get $cc lib]\n.temp [dict get $cc temp]\n"
+proc subckt_ports {file} {
+    foreach line [split [readfile $file] \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> n rest]} { return [list $n $rest] }
+    }
+    error "no .subckt in $file"
+}
+
+# seeding: the seed is spread by a multiplicative hash so that neighbouring
+# cell indices do not get correlated first draws
+proc seed {s} { set ::rs [expr {($s * 2654435761) % 2147483648}]; rng; rng; rng }
+proc rng {} { set ::rs [expr {(1103515245 * $::rs + 12345) % 2147483648}]; return [expr {$::rs / 2147483648.0}] }
+
+# ------------------------------------------------------------ plan
+# Both Liberty files parsed once; the cells, each one's seeded arc edge and
+# points (check 2) and the flip-flops, for every other part.
+proc part_plan {dir} {
+    foreach c [corners] {
+        if {![file isfile [libfile $c]]} { error "missing [libfile $c] (run the characterization and us::liberty first)" }
+    }
+    set ARCS {}; set FFS {}
+    foreach c [corners] {
+        dict set ARCS $c [lib_arcs [libfile $c]]
+        dict set FFS $c [lib_ffs [libfile $c]]
+    }
+    set first [lindex [corners] 0]
+    set cells [lsort [dict keys [dict get $ARCS $first]]]
+    set ffcells [lsort [dict keys [dict get $FFS $first]]]
+    foreach c [corners] {
+        foreach cell $cells { if {![dict exists $ARCS $c $cell]} { error "$cell has an arc at $first, none at $c" } }
+        foreach cell $ffcells { if {![dict exists $FFS $c $cell]} { error "$cell has an ff group at $first, none at $c" } }
+    }
+    # seeded choice per cell: output edge, grid point, off-grid point
+    set picks {}
+    set k 0
+    foreach cell $cells {
+        seed [expr {$k + $::SEED}]
+        lassign [dict get $ARCS $first $cell tables cell_rise] i1 i2
+        set n1 [llength $i1]; set n2 [llength $i2]
+        set edge [expr {[rng] < 0.5 ? "rise" : "fall"}]
+        set gi [expr {int([rng] * $n1)}]; set gj [expr {int([rng] * $n2)}]
+        set oa [expr {int([rng] * ($n1 - 1))}]; set ob [expr {int([rng] * ($n2 - 1))}]
+        set fx [expr {0.25 + 0.5 * [rng]}]; set fy [expr {0.25 + 0.5 * [rng]}]
+        set ox [format %.6g [expr {[lindex $i1 $oa] + $fx * ([lindex $i1 [expr {$oa+1}]] - [lindex $i1 $oa])}]]
+        set oy [format %.6g [expr {[lindex $i2 $ob] + $fy * ([lindex $i2 [expr {$ob+1}]] - [lindex $i2 $ob])}]]
+        dict set picks $cell [dict create edge $edge grid [list $gi $gj] \
+            points [list grid [list [lindex $i1 $gi] [lindex $i2 $gj]] off [list $ox $oy]]]
+        incr k
+    }
+    set libs {}
+    foreach c [corners] { dict set libs $c [libfile $c] }
+    writefile [file join $dir plan.tcl] [list corners [corners] libs $libs cells $cells picks $picks \
+        ffcells $ffcells arcs $ARCS ffs $FFS]\n
+    puts "plan: [llength $cells] cells with an arc, [llength $ffcells] flip-flops, corners [corners]"
+}
+proc load_plan {dir} {
+    set f [file join $dir plan.tcl]
+    if {![file isfile $f]} { error "no $f (run: tclsh tests/libcheck.tcl plan $dir)" }
+    set P [readfile $f]
+    if {[dict get $P corners] ne [corners]} { error "$f was made for corners {[dict get $P corners]}, the spec has {[corners]}" }
+    return $P
+}
+
+# one ngspice run in its own folder; returns {meas-name value ...}.  A run
+# that did not finish its transient is a tool failure (an error: the part
+# writes nothing and make repeats it); a measurement missing from a finished
+# run is a result, judged by gather.
+proc run_deck {dir deck re} {
+    file mkdir $dir
+    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    writefile [file join $dir deck.sp] $deck
+    set here [pwd]; cd $dir
+    set rc [catch {exec ngspice -b deck.sp 2>@1} out]
+    cd $here
+    writefile [file join $dir deck.log] $out\n
+    if {![regexp {No\. of Data Rows} $out]} {
+        error "ngspice did not finish the transient (rc $rc), [file join $dir deck.log]: [string range [join [lrange [split $out \n] end-5 end] { | }] 0 400]"
+    }
+    set vals {}
+    foreach line [split $out \n] {
+        if {[regexp $re $line -> n v]} { dict set vals $n $v }
+    }
+    return $vals
+}
+
+# ------------------------------------------------------------ 2 resim (simulation)
+# a bench's end (s): its input edge at T0, then 4x the table's delay +
+# transition after the ramp
+set T0 0.1e-9
+proc window {a edge slew load} {
+    set ds [expr {[bilinear {*}[dict get $a tables cell_$edge] $slew $load] + [bilinear {*}[dict get $a tables ${edge}_transition] $slew $load]}]
+    return [expr {$::T0 + $slew / 0.6 * 1e-9 + 4.0 * $ds * 1e-9 + 0.2e-9}]
+}
+# group K of N at corner C: the cells sorted by their benches' end, cut
+# into N runs of neighbours, so that one deck does not run short benches
+# over a long window (a deck's time grows with its cells x its window)
+proc resim_group {P c k n} {
+    set ends {}
+    foreach cell [dict get $P cells] {
+        set a [dict get $P arcs $c $cell]
+        set pick [dict get $P picks $cell]
+        set e 0.0
+        foreach {pt xy} [dict get $pick points] { set e [expr {max($e, [window $a [dict get $pick edge] {*}$xy])}] }
+        lappend ends [list $cell $e]
+    }
+    set sorted [lmap x [lsort -real -index 1 [lsort -index 0 $ends]] { lindex $x 0 }]
+    set m [llength $sorted]
+    return [lrange $sorted [expr {($k - 1) * $m / $n}] [expr {$k * $m / $n - 1}]]
+}
+# one deck for a group of cells (given, or K/N: resim_group) at one
+# corner: every (cell, point) its own
+# bench in one circuit, all input edges at T0, a fixed time step.  OUT:
+# {kind resim corner C cells {cell {pick .. sim {grid {d .. s ..} off ..}}}}
+proc part_resim {dir c out cells} {
+    set P [load_plan $dir]
+    set cc [us::spec::corner $c]; set vdd [dict get $cc vdd]
+    if {[regexp {^(\d+)/(\d+)$} $cells -> k n]} {
+        if {$k < 1 || $k > $n} { error "no group $k of $n" }
+        set cells [resim_group $P $c $k $n]
+    }
+    set T0 $::T0
+    set deck "* libcheck re-simulation, corner $c: $cells\n.lib \"[us::spec::modellib]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
     append deck "Vdd vdd 0 dc $vdd\n"
-    set meas ""; set tend 0.0; set b 0; set k 0
-    foreach cell $ffcells {
-        set f [dict get $FFS $c $cell]
-        set pex [file join $ROOT build cells $cell $cell.pex.spice]
+    set meas ""; set tend 0.0; set b 0
+    set benches {}
+    foreach cell $cells {
+        if {$cell ni [dict get $P cells]} { error "$cell has no arc in the Liberty files (cells: [dict get $P cells])" }
+        set pex [file join $::ROOT build cells $cell $cell.pex.spice]
         append deck ".include \"$pex\"\n"
         lassign [subckt_ports $pex] sub ports
-        seed [expr {$k + $SEED}]; incr k
+        set a [dict get $P arcs $c $cell]
+        set pick [dict get $P picks $cell]
+        set edge [dict get $pick edge]
+        set inedge [expr {[dict get $a sense] eq "negative_unate" ? ($edge eq "rise" ? "fall" : "rise") : $edge}]
+        set v0 [expr {$inedge eq "rise" ? 0 : $vdd}]; set v1 [expr {$vdd - $v0}]
+        foreach {pt xy} [dict get $pick points] {
+            lassign $xy slew load
+            incr b
+            set ramp [expr {$slew / 0.6 * 1e-9}]
+            append deck "Vin$b in$b 0 pwl(0 $v0 [format %.6g $T0] $v0 [format %.6g [expr {$T0 + $ramp}]] $v1)\n"
+            set nodes [inst_nodes $ports [dict create [dict get $a in] in$b [dict get $a out] out$b] $b]
+            append deck "X$b [join $nodes] $sub\nC$b out$b 0 ${load}p\n"
+            set h [expr {0.5 * $vdd}]; set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+            append meas "meas tran d$b trig v(in$b) val=$h $inedge=1 targ v(out$b) val=$h $edge=1\n"
+            if {$edge eq "rise"} {
+                append meas "meas tran s$b trig v(out$b) val=$lo rise=1 targ v(out$b) val=$hi rise=1\n"
+            } else {
+                append meas "meas tran s$b trig v(out$b) val=$hi fall=1 targ v(out$b) val=$lo fall=1\n"
+            }
+            set tend [expr {max($tend, [window $a $edge $slew $load])}]
+            dict set benches $cell $pt $b
+        }
+    }
+    append deck ".control\ntran [format %.4g $::TSTEP] [format %.6g $tend] 0 [format %.4g $::TSTEP]\n$meas.endc\n.end\n"
+    set vals [run_deck [file rootname $out] $deck {^\s*([ds]\d+)\s+=\s+([-+0-9.eE]+)}]
+    # simulated delay and transition (ns) per point; "" = not measured
+    set res {}
+    dict for {cell bs} $benches {
+        set sim {}
+        dict for {pt b} $bs {
+            foreach m {d s} { dict set sim $pt $m [expr {[dict exists $vals $m$b] ? [dict get $vals $m$b] * 1e9 : ""}] }
+        }
+        dict set res $cell [dict create pick [dict get $P picks $cell] sim $sim]
+        puts "resim $c $cell: $sim"
+    }
+    writefile $out [list kind resim corner $c cells $res]\n
+}
+
+# ------------------------------------------------------------ 7 flip-flops (simulation)
+# one deck for a group of flip-flops at one corner.  OUT: {kind ff corner C
+# margin M vals {meas-name value ..} cells {cell {benches {b {kind(cq|ref|at|
+# in) v mode x cs ds load} ..}}}}
+proc part_ff {dir c out cells} {
+    set P [load_plan $dir]
+    set ffcells [dict get $P ffcells]
+    set ci [lsearch -exact [corners] $c]
+    if {$ci < 0} { us::spec::corner $c }
+    set FF_MARGIN [us::spec limits liberty ff_margin]
+    set FF_HOLDT $::FF_HOLDT
+    set cc [us::spec::corner $c]; set vdd [dict get $cc vdd]
+    set h [expr {0.5 * $vdd}]
+    set deck "* libcheck flip-flop benches, corner $c: $cells\n.lib \"[us::spec::modellib]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
+    append deck "Vdd vdd 0 dc $vdd\n"
+    set meas ""; set tend 0.0; set b 0
+    set FFB {}
+    foreach cell $cells {
+        set k [lsearch -exact $ffcells $cell]
+        if {$k < 0} { error "$cell has no ff group in the Liberty files (flip-flops: $ffcells)" }
+        set f [dict get $P ffs $c $cell]
+        set pex [file join $::ROOT build cells $cell $cell.pex.spice]
+        append deck ".include \"$pex\"\n"
+        lassign [subckt_ports $pex] sub ports
+        seed [expr {$k + $::SEED}]
         lassign [dict get $f cq cell_rise] i1 i2
         set cs [lindex $i1 [expr {int([rng] * [llength $i1])}]]
         set cl [lindex $i2 [expr {int([rng] * [llength $i2])}]]
@@ -552,11 +428,10 @@ foreach c {tt ss} {
         set cload [lindex [dict get $f cq cell_rise] 1 3]
         # cases: {kind v mode x clkslew dslew load}
         set cases [list [list cq 1 cq 0 $cs $cds $cl]]
-        # two of the four constraints (setup/hold x D edge), seeded per cell
-        # and corner: each run checks half, the two corners differ
+        # two of the four constraints (setup/hold x D edge), seeded per cell;
+        # each further corner takes the next two
         set all {setup_rising 1 rise setup_rising 0 fall hold_rising 0 rise hold_rising 1 fall}
-        set pick [expr {int([rng] * 4)}]
-        if {$c eq "ss"} { set pick [expr {($pick + 2) % 4}] }
+        set pick [expr {(int([rng] * 4) + 2 * $ci) % 4}]
         set sel [concat [lrange $all [expr {3 * $pick}] [expr {3 * $pick + 2}]] \
                         [lrange $all [expr {3 * (($pick + 1) % 4)}] [expr {3 * (($pick + 1) % 4) + 2}]]]
         foreach {tt v edge} $sel {
@@ -569,8 +444,8 @@ foreach c {tt ss} {
             lassign $cs_ kind v mode x cslew dslew load
             incr b
             set cr [expr {$cslew / 0.6}]; set dr [expr {$dslew / 0.6}]
-            set P [expr {2 * ($cr + $FF_HOLDT)}]
-            set t0 0.1; set t1 [expr {$t0 + $P}]; set t2 [expr {$t0 + 2 * $P}]
+            set Pd [expr {2 * ($cr + $FF_HOLDT)}]
+            set t0 0.1; set t1 [expr {$t0 + $Pd}]; set t2 [expr {$t0 + 2 * $Pd}]
             set clk {0 0}
             foreach t [list $t0 $t1 $t2] {
                 lappend clk $t 0 [expr {$t + $cr}] $vdd [expr {$t + $cr + $FF_HOLDT}] $vdd [expr {$t + 2*$cr + $FF_HOLDT}] 0
@@ -606,76 +481,400 @@ foreach c {tt ss} {
                 append meas "meas tran sf$b trig v(q$b) val=$hi td=$td2 fall=1 targ v(q$b) val=$lo td=$td2 fall=1\n"
                 set tend [expr {max($tend, $t2 + 2*$cr + 1.5*$FF_HOLDT)}]
             } else {
-                set dir [expr {$v ? "rise" : "fall"}]
+                set dir_ [expr {$v ? "rise" : "fall"}]
                 set te [expr {$t1 + 2*$cr + 1.5*$FF_HOLDT}]
-                append meas "meas tran r$b trig v(c$b) val=$h td=$td rise=1 targ v(q$b) val=$h td=$td $dir=1\n"
+                append meas "meas tran r$b trig v(c$b) val=$h td=$td rise=1 targ v(q$b) val=$h td=$td $dir_=1\n"
                 append meas "meas tran e$b find v(q$b) at=[format %.6gn $te]\n"
                 set tend [expr {max($tend, $te)}]
             }
-            dict set FFB $c $cell $b [dict create kind $kind v $v mode $mode x $x cs $cslew ds $dslew load $load]
+            dict set FFB $cell benches $b [dict create kind $kind v $v mode $mode x $x cs $cslew ds $dslew load $load]
         }
     }
-    append deck ".control\ntran [format %.4g $FF_TMAX] [format %.6gn [expr {$tend + 0.05}]] 0 [format %.4g $FF_TMAX]\n$meas.endc\n.end\n"
-    set dir [file join $SCRATCH ff_$c]
-    file mkdir $dir
-    writefile [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    writefile [file join $dir ff.sp] $deck
-    set here [pwd]; cd $dir
-    dict set fpipes $c [open "|ngspice -b ff.sp 2>@1" r]
-    cd $here
+    append deck ".control\ntran [format %.4g $::FF_TMAX] [format %.6gn [expr {$tend + 0.05}]] 0 [format %.4g $::FF_TMAX]\n$meas.endc\n.end\n"
+    set vals [run_deck [file rootname $out] $deck {^\s*([a-z]+\d+)\s+=\s+([-+0-9.eE]+)}]
+    writefile $out [list kind ff corner $c margin $FF_MARGIN vals $vals cells $FFB]\n
+    puts "ff $c $cells: [dict size $vals] values"
 }
-set fails {}; set worst 0.0; set nv 0; set ncons 0; set figs {}
-foreach c {tt ss} {
-    set out [read [dict get $fpipes $c]]
-    catch {close [dict get $fpipes $c]}
-    writefile [file join $SCRATCH ff_$c ff.log] $out
-    set vals {}
-    foreach line [split $out \n] {
-        if {[regexp {^\s*([a-z]+\d+)\s+=\s+([-+0-9.eE]+)} $line -> n v]} { dict set vals $n $v }
+
+# ------------------------------------------------------------ 1 sta
+proc part_sta {dir} {
+    set max [us::spec limits liberty sta_warnings_max]
+    set ok 1; set figs {}
+    foreach c [corners] {
+        set scr [file join $dir sta sta_$c.tcl]
+        writefile $scr "read_liberty [libfile $c]
+read_verilog [file join $::ROOT tests cases libcheck_netlist.v]
+link_design libcheck
+read_sdc [file join $::ROOT tests cases libcheck.sdc]
+report_checks -path_delay max -fields {slew cap input_pins} -digits 4
+"
+        set rc [catch {exec sta -no_init -exit $scr 2>@1} out]
+        writefile [file join $dir sta sta_$c.log] $out\n
+        set bad [lsearch -all -inline -regexp [split $out \n] {(?i)warning|error}]
+        set missing {}
+        foreach pin {u1/A u1/Y u2/A u2/X u3/A u3/X u4/A u4/Y} {
+            if {[string first $pin $out] < 0} { lappend missing $pin }
+        }
+        if {$rc || [llength $bad] > $max || [llength $missing] || ![regexp {([-0-9.]+)\s+slack} $out -> slack]} {
+            set ok 0
+            lappend figs "$c: rc=$rc [llength $bad] warning/error lines (max $max) [lrange $bad 0 1] missing pins {$missing}"
+        } else {
+            regexp {([0-9.]+)\s+data arrival time} $out -> arr
+            lappend figs "$c: arrival ${arr} ns slack ${slack} ns"
+        }
     }
-    set vdd [dict get $CORNERS $c vdd]
-    dict for {cell bs} [dict get $FFB $c] {
-        set f [dict get $FFS $c $cell]
-        set ref {}
-        dict for {b d} $bs {
-            dict with d {}
-            set key "$c $cell"
-            if {$kind eq "cq"} {
-                foreach {m tab} {r cell_rise f cell_fall sr rise_transition sf fall_transition} {
-                    if {![dict exists $vals $m$b]} { lappend fails "$key $tab: no simulated value"; continue }
-                    set sim [expr {[dict get $vals $m$b] * 1e9}]
-                    set tv [bilinear {*}[dict get $f cq $tab] $cs $load]
-                    set err [expr {abs($tv - $sim) / $sim}]
-                    set worst [expr {max($worst, $err)}]; incr nv
-                    if {$err > $TOL} { lappend fails [format "%s %s @(%s,%s): table %.4f sim %.4f" $key $tab $cs $load $tv $sim] }
-                }
-                continue
-            }
-            set cap [expr {[dict exists $vals r$b] && [dict exists $vals e$b] && abs([dict get $vals e$b] - $v * $vdd) < 0.1 * $vdd}]
-            set cq [expr {$cap ? [dict get $vals r$b] * 1e9 : ""}]
-            switch -- $kind {
-                ref { if {!$cap} { lappend fails "$key $mode $v: relaxed capture failed" } else { dict set ref $mode$v $cq } }
-                at - in {
-                    if {![dict exists $ref $mode$v]} continue
-                    set lim [expr {$FF_PUSH * [dict get $ref $mode$v]}]
-                    set ok [expr {$cap && $cq <= $lim}]
-                    if {$kind eq "at"} {
-                        incr ncons
-                        if {!($cap && $cq <= $lim * (1 + $TOL))} {
-                            lappend fails [format "%s %s of %d = %.4f ns: %s" $key $mode $v $x [expr {$cap ? "clock-to-Q [format %.4f $cq] > [format %.2f $FF_PUSH] x relaxed" : "wrong value captured"}]]
-                        }
-                        if {$c eq "tt" && $v == 1} { lappend figs [format "%s %s %.3f" [string map [list ${::LIB}__ {}] $cell] $mode $x] }
-                    } elseif {$ok} {
-                        lappend fails [format "%s %s of %d: still met %.3f ns closer (table %.4f too pessimistic)" $key $mode $v $::FF_MARGIN $x]
+    set line "[expr {$ok ? "PASS" : "FAIL"}] 1 sta: every Liberty file read with at most $max warning/error lines, path in->u1..u4->out reported ([join $figs {; }])"
+    writefile [file join $dir sta.txt] $line\n
+    puts $line
+}
+
+# ------------------------------------------------------------ 5 bad input
+proc snapshot {} {
+    set s {}
+    foreach d [list [file join $::ROOT build char] [file join $::ROOT build lib]] {
+        foreach f [glob -nocomplain -directory $d -type f *.lib */*.tbl] {
+            lappend s [list $f [file size $f] [file mtime $f]]
+        }
+    }
+    return [lsort $s]
+}
+proc part_badinput {dir} {
+    set nc $::NOCORNER
+    set c1 [lindex [corners] 0]
+    set bad {}
+    if {$nc in [corners]} { lappend bad "the made-up corner '$nc' is a corner of the spec" }
+    set before [snapshot]
+    set cases [list \
+        [list [list inv_1 $nc]                  "unknown corner '$nc'"] \
+        [list [list inv_1 $c1 -load {inv_1 5}]  {malformed -load 'inv_1 5'}] \
+        [list [list inv_1 $c1 -load {foo x5}]   {unknown cell 'foo'}] \
+        [list [list nand_1 $c1]                 {us_hs333__nand_1.pex.spice}] \
+        [list [list --lib $nc inv_1]            "unknown corner '$nc'"] \
+        [list [list --lib $c1 inv_1 nand_1]     {us_hs333__nand_1.tbl}]]
+    foreach cs $cases {
+        lassign $cs args want
+        set rc [catch {exec tclsh [file join $::ROOT scripts char.tcl] {*}$args} out]
+        if {!$rc || [string first $want $out] < 0} { lappend bad "{$args}: rc=$rc '[string range $out 0 80]'" }
+    }
+    set after [snapshot]
+    if {$before ne $after} { lappend bad "files under build/char or build/lib changed" }
+    set line "[expr {[llength $bad] ? "FAIL" : "PASS"}] 5 badinput: [llength $cases] bad calls of scripts/char.tcl (corner '$nc') exit non-zero naming the culprit, nothing written[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
+    writefile [file join $dir badinput.txt] $line\n
+    puts $line
+}
+
+# ------------------------------------------------------------ 6 determinism
+proc part_det {dir} {
+    set D [file join $dir det]
+    set first [lindex [corners] 0]
+    file delete -force $D
+    foreach c [corners] { file mkdir [file join $D char $c] }
+    file link -symbolic [file join $D cells] [file join $::ROOT build cells]
+    set names {}
+    foreach c [corners] {
+        foreach f [glob -directory [file join $::ROOT build char $c] *.tbl] {
+            file copy $f [file join $D char $c]
+            if {$c eq $first} { lappend names [file rootname [file tail $f]] }
+        }
+    }
+    file delete [file join $D char $first ${::LIB}__inv_1.tbl]
+    set script "source [file join $::ROOT us template.tcl]; source [file join $::ROOT us char.tcl]
+set us::outdir $D
+us::char inv_1 -corners $first
+"
+    foreach c [corners] { append script "us::liberty $c $names\n" }
+    writefile [file join $D det.tcl] $script
+    set rc [catch {exec tclsh [file join $D det.tcl] 2>@1} out]
+    set diff {}
+    if {$rc} { lappend diff "rerun failed: [string range $out 0 200]" }
+    set pairs [list [file join $::ROOT build char $first ${::LIB}__inv_1.tbl] [file join $D char $first ${::LIB}__inv_1.tbl]]
+    foreach c [corners] { lappend pairs [libfile $c] [file join $D lib [file tail [libfile $c]]] }
+    foreach {a b} $pairs {
+        if {![file isfile $b] || [readfile $a] ne [readfile $b]} { lappend diff "[file tail $a] differs" }
+    }
+    set line "[expr {[llength $diff] ? "FAIL" : "PASS"}] 6 determinism: inv_1 $first .tbl re-characterized and every Liberty file regenerated byte-identical[expr {[llength $diff] ? ": [join $diff {; }]" : ""}]"
+    writefile [file join $dir det.txt] $line\n
+    puts $line
+}
+
+# ------------------------------------------------------------ gather
+# compare the simulations with one set of parsed Liberty files
+proc compare {arcs} {
+    set fails {}; set worst 0.0; set n 0
+    foreach c [corners] {
+        foreach cell $::cells {
+            set a [dict get $arcs $c $cell]
+            set edge [dict get $::picks $cell edge]
+            foreach {pt xy} [dict get $::picks $cell points] {
+                lassign $xy slew load
+                foreach {m kind} [list d cell_$edge s ${edge}_transition] {
+                    set sim [dict get $::SIM $c $cell $pt $m]
+                    set tab [bilinear {*}[dict get $a tables $kind] $slew $load]
+                    incr n
+                    if {$sim eq "" || $sim <= 0} {
+                        lappend fails "$c $cell $kind @($slew,$load): no simulated value"; continue
+                    }
+                    set err [expr {abs($tab - $sim) / abs($sim)}]
+                    set worst [expr {max($worst, $err)}]
+                    if {[info exists ::env(LIBCHECK_VERBOSE)]} { puts [format "  %s %s %s %s @(%s,%s) table %.5f sim %.5f %.2f%%" $c $cell $kind $pt $slew $load $tab $sim [expr {100*$err}]] }
+                    if {$err > $::TOL} {
+                        lappend fails [format "%s %s %s %s @(%s ns,%s pF): table %.4f sim %.4f (%.1f %%)" \
+                            $c $cell $kind $pt $slew $load $tab $sim [expr {100 * $err}]]
                     }
                 }
             }
         }
     }
+    return [list $fails $worst $n]
 }
-if {![llength $ffcells]} { lappend fails "no flip-flop in the tt Liberty" }
-result [expr {![llength $fails]}] [format "7 flip-flops: %d cells, clock-to-Q/transition %d values worst %.2f %% (limit %.0f %%); %d setup/hold entries hold at the table value and fail %.2f ns closer (tt, captured 1: %s)%s" \
-    [llength $ffcells] $nv [expr {100 * $worst}] [expr {100 * $TOL}] $ncons $FF_MARGIN [join $figs {, }] \
-    [expr {[llength $fails] ? ": [join [lrange $fails 0 4] {; }]" : ""}]]
 
-finish
+# Check 4.  Every arc slower at ss.  Transitions: every entry.  Delays: every
+# entry where the cell, not the input ramp, sets the output edge, i.e. the
+# input transition is no longer than the output transition at tt.  Where the
+# input is slower than the output, the 50 %-50 % delay is mostly the time the
+# input ramp takes from 50 % to the cell's switching threshold; that
+# threshold, as a fraction of VDD, moves with corner, so the delay can shrink
+# at ss (the kit's own hs inv_1 cell_rise at 1.5 ns, 0 pF: tt 0.1346 ns, ss
+# 0.0643 ns).  Those entries are counted and listed, not judged.
+proc slower {arcs} {
+    set bad {}; set n 0; set nramp 0; set minr 1e9; set ramp {}
+    set T $::TYP; set S $::SLOW
+    foreach cell [lsort [dict keys [dict get $arcs $T]]] {
+        foreach {kind tkind} {cell_rise rise_transition cell_fall fall_transition
+                              rise_transition {} fall_transition {}} {
+            lassign [dict get $arcs $T $cell tables $kind] i1 - rt
+            set rs [lindex [dict get $arcs $S $cell tables $kind] 2]
+            set tr [expr {$tkind eq "" ? {} : [lindex [dict get $arcs $T $cell tables $tkind] 2]}]
+            if {[llength $rt] != [llength $rs]} { lappend bad "$cell $kind: table sizes differ"; continue }
+            set i 0
+            foreach r1 $rt r2 $rs {
+                set j 0
+                foreach a $r1 b $r2 {
+                    if {$tkind ne "" && [lindex $i1 $i] > [lindex $tr $i $j]} {
+                        incr nramp
+                        if {!($b > $a)} { lappend ramp "$cell $kind\[$i\]\[$j\]" }
+                    } else {
+                        incr n
+                        if {!($b > $::SSR * $a)} { lappend bad "$cell $kind\[$i\]\[$j\]: $S $b <= $::SSR x $T $a" }
+                        if {$a > 0} { set minr [expr {min($minr, $b / $a)}] }
+                    }
+                    incr j
+                }
+                incr i
+            }
+        }
+    }
+    return [list $bad $n $nramp $minr $ramp]
+}
+
+proc part_gather {dir result parts} {
+    global cells picks SIM TOL SSR
+    set TOL [us::spec limits liberty tol]
+    set FF_PUSH [us::spec limits liberty ff_push]
+    set FF_CAP [us::spec limits liberty ff_capture]
+    set SSR [us::spec limits liberty ss_slower]
+    set FF_MARGIN [us::spec limits liberty ff_margin]
+    set P [load_plan $dir]
+    set ARCS [dict get $P arcs]
+    set cells [dict get $P cells]
+    set picks [dict get $P picks]
+    set first [lindex [corners] 0]
+    set lines {}
+    # parts whose FAIL line is removed with the result, so that make repeats them
+    set redo {}
+    set line1 [part_line $dir sta.txt "1 sta"]
+    if {![string match PASS* $line1]} { lappend redo [file join $dir sta.txt] }
+
+    # the simulation parts: kind -> corner -> cell -> its record; ff
+    # records carry the margin and the measured values of their deck
+    set got {}
+    set dup {}
+    foreach f $parts {
+        set r [readfile $f]
+        set kind [dict get $r kind]; set c [dict get $r corner]
+        dict for {cell rec} [dict get $r cells] {
+            if {[dict exists $got $kind $c $cell]} { lappend dup "$kind $c $cell in two parts ([file tail $f])" }
+            if {$kind eq "ff"} { dict set rec margin [dict get $r margin]; dict set rec vals [dict get $r vals] }
+            dict set got $kind $c $cell $rec
+        }
+    }
+    # ---- 2 resim: the simulated values of every cell and corner
+    set missing [lsearch -all -inline $dup "resim *"]
+    set SIM {}
+    foreach c [corners] {
+        foreach cell $cells {
+            if {![dict exists $got resim $c $cell]} { lappend missing "no result for resim $c $cell"; continue }
+            set r [dict get $got resim $c $cell]
+            if {[dict get $r pick] ne [dict get $picks $cell]} { lappend missing "resim $c $cell made for another plan"; continue }
+            dict set SIM $c $cell [dict get $r sim]
+        }
+    }
+    if {![llength $cells]} {
+        set line2 "FAIL 2 resim: no cell with an arc in the $first Liberty"
+        set line3 "FAIL 3 damage: no cell with an arc to damage"
+    } elseif {[llength $missing]} {
+        set line2 "FAIL 2 resim: [join [lrange $missing 0 4] {; }] (tests/lib.mk: LC_GROUPS)"
+        set line3 "FAIL 3 damage: check 2 has no result to judge"
+    } else {
+        lassign [compare $ARCS] fails worst n
+        set line2 [format "%s 2 resim: %d values (%d cells x 2 points x delay+transition x %s), worst %.2f %% (limit %.3g %%)%s" \
+            [expr {[llength $fails] ? "FAIL" : "PASS"}] $n [llength $cells] [join [corners] ,] [expr {100 * $worst}] [expr {100 * $TOL}] \
+            [expr {[llength $fails] ? ": [join [lrange $fails 0 4] {; }]" : ""}]]
+
+        # ---- 3 damage: the seeded cell's grid-point delay of check 2, halved
+        # in a copy of the first corner's Liberty
+        seed $::SEED
+        set dcell [lindex $cells [expr {int([rng] * [llength $cells])}]]
+        set dedge [dict get $picks $dcell edge]
+        lassign [dict get $picks $dcell grid] gi gj
+        set text [readfile [libfile $first]]
+        set cstart [string first "cell (\"$dcell\")" $text]
+        set tstart [string first "cell_$dedge (" $text $cstart]
+        set vstart [string first "values (" $text $tstart]
+        set vend [string first ");" $text $vstart]
+        set block [string range $text $vstart [expr {$vend + 1}]]
+        set flat [regexp -all -inline {[-+]?[0-9]+\.[0-9]+} $block]
+        set n2 [llength [lindex [dict get $ARCS $first $dcell tables cell_$dedge] 1]]
+        set idx [expr {$gi * $n2 + $gj}]
+        set old [lindex $flat $idx]
+        set k 0
+        set newblock ""
+        set at 0
+        foreach {s e} [join [regexp -all -inline -indices {[-+]?[0-9]+\.[0-9]+} $block]] {
+            append newblock [string range $block $at [expr {$s - 1}]]
+            set v [string range $block $s $e]
+            append newblock [expr {$k == $idx ? [format %.6f [expr {$v / 2.0}]] : $v}]
+            set at [expr {$e + 1}]; incr k
+        }
+        append newblock [string range $block $at end]
+        set dtext [string replace $text $vstart [expr {$vend + 1}] $newblock]
+        set dfile [file join $dir damaged_$first.lib]
+        writefile $dfile $dtext
+        if {$cstart < 0 || $tstart < 0 || $dtext eq $text} {
+            set line3 "FAIL 3 damage: could not halve cell_$dedge\[$gi\]\[$gj\] of $dcell in a copy"
+        } else {
+            set DARCS $ARCS
+            dict set DARCS $first [lib_arcs $dfile]
+            lassign [compare $DARCS] dfails
+            set caught [lsearch -all -inline $dfails "$first $dcell cell_$dedge grid *"]
+            set line3 "[expr {[llength $caught] ? "PASS" : "FAIL"}] 3 damage: $dcell cell_$dedge\[$gi\]\[$gj\] $old -> [format %.6f [expr {$old / 2.0}]] in [file tail $dfile]: check 2 [expr {[llength $caught] ? "fails: [lindex $caught 0]" : "does NOT fail"}]"
+        }
+    }
+
+    # ---- 4 ss > tt
+    lassign [slower $ARCS] bad n nramp minr ramp
+    set txt [format "4 %s>%s: %d entries judged (all transitions; delays with input slew <= %s output transition) against %s > %.3g x %s, %d not slower, smallest %s/%s %.3f; %d ramp-set delay entries not judged, %d of them smaller at %s" \
+        $::SLOW $::TYP $n $::TYP $::SLOW $SSR $::TYP [llength $bad] $::SLOW $::TYP $minr $nramp [llength $ramp] $::SLOW]
+    if {[llength $bad]} { append txt ": [join [lrange $bad 0 4] {; }]" }
+    # the judged part must be able to fail: a copy of ss with one judged delay
+    # entry (inv_1 cell_fall at the smallest slew, largest load) set 10 %
+    # below the limit
+    set dcell ${::LIB}__inv_1
+    set D $ARCS
+    set tab [dict get $D $::SLOW $dcell tables cell_fall]
+    set last [expr {[llength [lindex $tab 1]] - 1}]
+    set tv [lindex [dict get $D $::TYP $dcell tables cell_fall] 2 0 $last]
+    lset tab 2 0 $last [expr {0.9 * $SSR * $tv}]
+    dict set D $::SLOW $dcell tables cell_fall $tab
+    set dbad [lindex [slower $D] 0]
+    set caught [expr {[llength $dbad] == [llength $bad] + 1}]
+    append txt "; damaged $::SLOW copy ($dcell cell_fall\[0\]\[$last\] = 0.9 x [format %.3g $SSR] x $::TYP) [expr {$caught ? "caught" : "NOT caught"}]"
+    set line4 "[expr {![llength $bad] && $caught ? "PASS" : "FAIL"}] $txt"
+
+    set line5 [part_line $dir badinput.txt "5 badinput"]
+    if {![string match PASS* $line5]} { lappend redo [file join $dir badinput.txt] }
+    set line6 [part_line $dir det.txt "6 determinism"]
+    if {![string match PASS* $line6]} { lappend redo [file join $dir det.txt] }
+
+    # ---- 7 flip-flops
+    set ffcells [dict get $P ffcells]
+    set fails [lsearch -all -inline $dup "ff *"]; set worst 0.0; set nv 0; set ncons 0; set figs {}
+    foreach c [corners] {
+        set vdd [dict get [us::spec::corner $c] vdd]
+        foreach cell $ffcells {
+            if {![dict exists $got ff $c $cell]} { lappend fails "no result for ff $c $cell (tests/lib.mk: LC_FF)"; continue }
+            set r [dict get $got ff $c $cell]
+            if {[dict get $r margin] != $FF_MARGIN} { lappend fails "ff $c $cell made with ff_margin [dict get $r margin], the spec has $FF_MARGIN"; continue }
+            set vals [dict get $r vals]
+            set f [dict get $P ffs $c $cell]
+            set ref {}
+            dict for {b d} [dict get $r benches] {
+                dict with d {}
+                set key "$c $cell"
+                if {$kind eq "cq"} {
+                    foreach {m tab} {r cell_rise f cell_fall sr rise_transition sf fall_transition} {
+                        if {![dict exists $vals $m$b]} { lappend fails "$key $tab: no simulated value"; continue }
+                        set sim [expr {[dict get $vals $m$b] * 1e9}]
+                        set tv [bilinear {*}[dict get $f cq $tab] $cs $load]
+                        set err [expr {abs($tv - $sim) / $sim}]
+                        set worst [expr {max($worst, $err)}]; incr nv
+                        if {$err > $TOL} { lappend fails [format "%s %s @(%s,%s): table %.4f sim %.4f" $key $tab $cs $load $tv $sim] }
+                    }
+                    continue
+                }
+                set cap [expr {[dict exists $vals r$b] && [dict exists $vals e$b] && abs([dict get $vals e$b] - $v * $vdd) < $FF_CAP * $vdd}]
+                set cq [expr {$cap ? [dict get $vals r$b] * 1e9 : ""}]
+                switch -- $kind {
+                    ref { if {!$cap} { lappend fails "$key $mode $v: relaxed capture failed" } else { dict set ref $mode$v $cq } }
+                    at - in {
+                        if {![dict exists $ref $mode$v]} continue
+                        set lim [expr {$FF_PUSH * [dict get $ref $mode$v]}]
+                        set ok [expr {$cap && $cq <= $lim}]
+                        if {$kind eq "at"} {
+                            incr ncons
+                            if {!($cap && $cq <= $lim * (1 + $TOL))} {
+                                lappend fails [format "%s %s of %d = %.4f ns: %s" $key $mode $v $x [expr {$cap ? "clock-to-Q [format %.4f $cq] > [format %.2f $FF_PUSH] x relaxed" : "wrong value captured"}]]
+                            }
+                            if {$c eq $first && $v == 1} { lappend figs [format "%s %s %.3f" [string map [list ${::LIB}__ {}] $cell] $mode $x] }
+                        } elseif {$ok} {
+                            lappend fails [format "%s %s of %d: still met %.3f ns closer (table %.4f too pessimistic)" $key $mode $v $FF_MARGIN $x]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {![llength $ffcells]} { lappend fails "no flip-flop in the $first Liberty" }
+    set line7 [format "%s 7 flip-flops: %d cells, clock-to-Q/transition %d values worst %.2f %% (limit %.3g %%); %d setup/hold entries hold at the table value (push %.3g, Q within %.3g x VDD) and fail %.2f ns closer (%s, captured 1: %s)%s" \
+        [expr {[llength $fails] ? "FAIL" : "PASS"}] [llength $ffcells] $nv [expr {100 * $worst}] [expr {100 * $TOL}] $ncons $FF_PUSH $FF_CAP $FF_MARGIN $first [join $figs {, }] \
+        [expr {[llength $fails] ? ": [join [lrange $fails 0 4] {; }]" : ""}]]
+
+    set lines [list $line1 $line2 $line3 $line4 $line5 $line6 $line7]
+    writefile $result "[join $lines \n]\n"
+    foreach l $lines { puts $l }
+    foreach f $redo { file delete $f }
+    return [expr {[llength [lsearch -all $lines FAIL*]] ? 1 : 0}]
+}
+# the one line a part wrote (FAIL when it did not run)
+proc part_line {dir name what} {
+    set f [file join $dir $name]
+    if {![file isfile $f]} { return "FAIL $what: not run (no [file join [file tail $dir] $name])" }
+    set l [lindex [split [readfile $f] \n] 0]
+    if {![regexp {^(PASS|FAIL) } $l]} { return "FAIL $what: [file join [file tail $dir] $name] has no PASS/FAIL line" }
+    return $l
+}
+
+# ------------------------------------------------------------ main
+proc usage {} {
+    puts stderr "usage: tclsh tests/libcheck.tcl plan DIR | resim|ff DIR CORNER OUT CELL ?CELL ..? | sta|badinput|det DIR | gather DIR RESULT PART ?PART ..?"
+    exit 2
+}
+set argv [lassign $argv cmd dir]
+if {$dir eq ""} usage
+set dir [file normalize $dir]
+set rc [catch {
+    switch -- $cmd {
+        plan     { if {[llength $argv]} usage; part_plan $dir; set code 0 }
+        resim - ff {
+            if {[llength $argv] < 3} usage
+            part_$cmd $dir [lindex $argv 0] [file normalize [lindex $argv 1]] [lrange $argv 2 end]; set code 0
+        }
+        sta      { if {[llength $argv]} usage; part_sta $dir; set code 0 }
+        badinput { if {[llength $argv]} usage; part_badinput $dir; set code 0 }
+        det      { if {[llength $argv]} usage; part_det $dir; set code 0 }
+        gather   { if {![llength $argv]} usage; set code [part_gather $dir [file normalize [lindex $argv 0]] [lrange $argv 1 end]] }
+        default usage
+    }
+} msg]
+if {$rc} { puts stderr "libcheck.tcl $cmd: error: $msg"; exit 1 }
+exit $code

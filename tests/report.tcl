@@ -107,8 +107,10 @@ if {[file exists $t/libcheck.txt]} {
     close $h
 } else { set bad 1; puts $o "  - (not run)" }
 puts $o "Routed block (tests/cases/block, OpenROAD-flow-scripts with flow/platform/us_hs333):"
-foreach {k d} {route "detailed route" drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "netgen LVS" sta "OpenSTA"} {
-    set l [first $t/block/$k.txt]
+foreach {k d} {block/route "detailed route" block/drc_magic "Magic drc(full)" block/drc_klayout "KLayout deck"
+               block/lvs "netgen LVS" block/sta "OpenSTA" block/sdc "SDC vs spec" block/damage/sdc "damaged SDC"
+               block/damage/limits "missing limit"} {
+    set l [first $t/$k.txt]
     if {![string match "PASS*" $l]} { set bad 1 }
     puts $o [format "  %-16s %s" $d $l]
 }

@@ -6,7 +6,8 @@
 #   tclsh tests/sim.tcl --damaged us_hs333__inv_1 <corner> <result-file>
 #   tclsh tests/sim.tcl --pex OTHER.pex.spice <cellname> <corner> <result-file>
 #
-# Corners: tt (tt models, 1.80 V, 25 C), ss (ss models, 1.60 V, 100 C).
+# Corners, model library and every limit below come from the spec
+# (spec/us_hs333.tcl: corners, kit, limits sim; US_SPEC names another copy).
 # Inputs : build/cells/<cell>/<cell>.pex.spice and <cell>.v (run `make` first).
 # Output : <result-file>, one line "PASS <figures>" or "FAIL <reason> <figures>";
 #          exit 0 on PASS, 1 on FAIL, 2 on a usage error (nothing written).
@@ -20,14 +21,9 @@
 set ROOT  [file normalize [file join [file dirname [info script]] ..]]
 set BENCH [file join $ROOT tests benches]
 set LIBNAME us_hs333
-set MODELLIB [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+source [file join $ROOT us spec.tcl]
 
 # ---------------------------------------------------------------- constants
-# corner -> model section, supply voltage (V), temperature (C)
-set CORNERS {
-    tt {lib tt vdd 1.80 temp 25}
-    ss {lib ss vdd 1.60 temp 100}
-}
 # cell (without library prefix) -> bench
 set CELLS {
     inv_1 inv  inv_2 inv  inv_4 inv  inv_8 inv  inv_12 inv  inv_16 inv
@@ -39,9 +35,18 @@ set CELLS {
     decap_4 decap  decap_8 decap
 }
 
-# logic thresholds (fraction of VDD) for reading a settled analog level
-set LOGIC_HI 0.8
-set LOGIC_LO 0.2
+# logic thresholds (fraction of VDD) for reading a settled analog level,
+# and the other limits: read from the spec (read_limits) once the arguments
+# are known, so that a spec error is reported in the result file
+proc read_limits {} {
+    foreach {var key} {LOGIC_HI logic_hi LOGIC_LO logic_lo CONB_HI_MIN conb_hi_min
+                       CONB_LO_MAX conb_lo_max CONB_IMAX conb_imax NODEV_IMAX nodev_imax
+                       DECAP_IMAX decap_imax DECAP_TOL decap_tol} {
+        set v [us::spec limits sim $key]
+        if {![string is double -strict $v]} { error "us::spec: limits sim $key '$v' is not a number" }
+        set ::$var $v
+    }
+}
 
 # inverter bench: one input value per interval, edges of INV_SLEW, output
 # sampled at INV_SAMPLE*interval (settled), load of INV_NLOAD inverter inputs
@@ -52,44 +57,39 @@ set INV_SAMPLE  0.9
 set INV_NLOAD   5
 set INV_TSTEP   1e-12
 
-# tie cell: VPWR ramp time, end of simulation, required output levels (x VDD)
+# tie cell: VPWR ramp time, end of simulation; the required output levels
+# (x VDD) are CONB_HI_MIN / CONB_LO_MAX (spec)
 set CONB_TRAMP  1e-6
 set CONB_TSTOP  1.2e-6
-set CONB_HI_MIN 0.95
-set CONB_LO_MAX 0.05
 # Static current of the tie cell at VDD.  In this topology no junction is
 # biased once HI=VDD and LO=0: the NMOS (d=LO, s=VGND, b=VNB) has all its
 # diffusions at its body potential, and so has the PMOS (d=VPWR, s=HI,
 # b=VPB); both channels have Vds=0.  The measured current is solver noise
 # (|I| < 1e-16 A at tt and ss), so "a few times above measured" would be a
-# bound on round-off.  Bound 1 pA instead: the off-state leakage of one
-# inv_1 is ~0.2 nA (tt), so any subthreshold channel or reverse-biased
-# junction across the supply shows up 100x above it.
-set CONB_IMAX   1e-12
+# bound on round-off.  The bound CONB_IMAX (spec limits sim conb_imax) sits
+# far below the off-state leakage of one inv_1 (~0.2 nA, tt) instead, so any
+# subthreshold channel or reverse-biased junction across the supply shows.
 
 # Cells without transistors (tap, fill): no DC path exists from VPWR to VGND,
 # only extracted capacitors, so the DC supply current must be zero; anything
-# above 1 nA means a short or a modelling error.
-set NODEV_IMAX  1e-9
+# above NODEV_IMAX (spec) means a short or a modelling error.
 
 # Decap: gate leakage is not modelled for the sky130 1.8 V devices
 # (igcmod = igbmod = 0 in the model cards), and source/drain/body of each
 # transistor sit on the same rail (PMOS d=s=b=VPWR, NMOS d=s=b=VGND), so no
 # junction is biased either.  Measured |I| < 1e-16 A (solver noise) at tt and
-# ss for decap_4 and decap_8.  Bound 1 pA for the same reason as the tie cell:
-# well below the leakage of any device or junction that a layout error could
-# add between the rails, and not a bound on round-off.
-set DECAP_IMAX  1e-12
+# ss for decap_4 and decap_8.  The bound DECAP_IMAX (spec) is chosen as the
+# tie cell's: well below the leakage of any device or junction that a layout
+# error could add between the rails, and not a bound on round-off.
 # Decap capacitance: thin (1.8 V) gate oxide, tox = 4.148 nm (sky130 tt
 # sw_tox_lv), Cox = 3.9 eps0 / tox = 8.32 fF/um^2.  Both transistors are in
 # strong inversion (|Vgs| = VDD), so C ~= Cox * sum(W*L) + the extracted
-# capacitors between the two rails.  Accepted window: +-30 % around that
-# figure (covers the inversion-layer/poly-depletion loss of ~10-15 % and the
-# overlap/fringe gain, not a factor of two).
+# capacitors between the two rails.  Accepted window: +-DECAP_TOL (spec)
+# around that figure (to cover the inversion-layer/poly-depletion loss of
+# ~10-15 % and the overlap/fringe gain, not a factor of two).
 set EPS0        8.854e-12
 set TOX_LV      4.148e-9
 set COX         [expr {3.9 * $EPS0 / $TOX_LV}]
-set DECAP_TOL   0.30
 set DECAP_FREQ  1e6
 
 # ---------------------------------------------------------------- helpers
@@ -268,7 +268,7 @@ proc bench_inv {cell c scratch dutpex loadpex vfile} {
     append meas "meas tran tplh trig v($inn) val=$half $edge_lh=1 targ v($outn) val=$half rise=1\n"
     append meas "meas tran tfall trig v($outn) val=$v80 fall=1 targ v($outn) val=$v20 fall=1\n"
     append meas "meas tran trise trig v($outn) val=$v20 rise=1 targ v($outn) val=$v80 rise=1\n"
-    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c lib] \
+    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
         @MODELLIB@ $::MODELLIB @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
         @TEMP@ [dict get $c temp] @VDD@ $vdd @IN@ $inn @PWL@ [join $pwl] \
         @DUT@ [instance XDUT $dname $dports vpwr] @NLOAD@ $::INV_NLOAD \
@@ -287,7 +287,7 @@ proc bench_inv {cell c scratch dutpex loadpex vfile} {
             lappend reasons "t$k:$in=[lindex $::INV_SEQ $k]:$out=${g}(expected_$e)"
         }
     }
-    set figs "[dict get $c lib] truth=$good/$nseq $out=$bits"
+    set figs "[dict get $c models] truth=$good/$nseq $out=$bits"
     foreach m {tplh tphl trise tfall} {
         if {[dict exists $r $m]} {
             append figs " $m=[ps [dict get $r $m]]"
@@ -329,7 +329,7 @@ proc bench_conb {cell c scratch dutpex loadpex vfile} {
         dict set leakmap $p leak_$n
         append leakprint "let lk_$n = v(leak_$n)\nprint lk_$n\n"
     }
-    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c lib] \
+    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
         @MODELLIB@ $::MODELLIB @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
         @TEMP@ [dict get $c temp] @VDD@ $vdd @TRAMP@ $::CONB_TRAMP \
         @DUT@ [instance XDUT $dname $dports vpwr] \
@@ -341,7 +341,7 @@ proc bench_conb {cell c scratch dutpex loadpex vfile} {
     set r [run_spice $scratch conb $deck]
     set exp [run_verilog $scratch $cell $vfile $ins $outs $stim]
 
-    set reasons {}; set figs "[dict get $c lib]"; set good 0
+    set reasons {}; set figs "[dict get $c models]"; set good 0
     foreach p $outs {
         set n [string tolower $p]
         set e [expr {[dict exists $exp "0 $p"] ? [dict get $exp "0 $p"] : "?"}]
@@ -361,7 +361,7 @@ proc bench_conb {cell c scratch dutpex loadpex vfile} {
             lappend reasons "leakage_copy_${p}_state"
         }
     }
-    set figs "[dict get $c lib] truth=$good/[llength $outs] [lrange $figs 1 end]"
+    set figs "[dict get $c models] truth=$good/[llength $outs] [lrange $figs 1 end]"
     if {[dict exists $r ileak]} {
         set il [dict get $r ileak]
         append figs " ileak=[amp $il] (max [amp $::CONB_IMAX])"
@@ -380,14 +380,14 @@ proc bench_supply {kind cell c scratch dutpex} {
     if {$kind eq "decap"} {
         set ac "ac lin 1 $::DECAP_FREQ $::DECAP_FREQ\nlet cap = -imag(i(vpwr))/(2*pi*$::DECAP_FREQ)\nprint cap"
     }
-    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c lib] \
+    set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
         @MODELLIB@ $::MODELLIB @DUTPEX@ $dutpex @TEMP@ [dict get $c temp] \
         @VDD@ $vdd @DUT@ [instance XDUT $dname $dports vpwr] @AC@ $ac] \
         [readfile [file join $::BENCH supply.sp.in]]]
     set r [run_spice $scratch supply $deck]
     set imax [expr {$kind eq "decap" ? $::DECAP_IMAX : $::NODEV_IMAX}]
     set reasons {}
-    set figs [dict get $c lib]
+    set figs [dict get $c models]
     if {[dict exists $r ileak]} {
         set il [dict get $r ileak]
         append figs " ivpwr=[amp $il] (max [amp $imax])"
@@ -452,8 +452,10 @@ while {[string match --* [lindex $args 0]]} {
 if {[llength $args] != 3} { usage_error "expected 3 arguments, got [llength $args]" }
 lassign $args cell corner result
 
-if {![dict exists $CORNERS $corner]} {
-    usage_error "unknown corner '$corner' (known: [dict keys $CORNERS])"
+# the corner (models, vdd, temp) from the spec; an unknown one is a usage
+# error whose message us::spec::corner gives
+if {[catch {us::spec::corner $corner} c]} {
+    usage_error $c
 }
 set short [string range $cell [string length ${LIBNAME}__] end]
 if {![string match ${LIBNAME}__* $cell] || ![dict exists $CELLS $short]} {
@@ -476,8 +478,15 @@ foreach f [list $pex $vfile] {
 if {$kind in {inv conb} && ![file exists $loadpex]} {
     usage_error "missing load netlist $loadpex (run `make` in $ROOT)"
 }
-set c [dict get $CORNERS $corner]
 set result [file normalize $result]
+# the limits and the model library from the spec: an error there (a
+# missing key, PDK_ROOT unset) is a FAIL that names it
+if {[catch {read_limits; set MODELLIB [us::spec::modellib]} err]} {
+    file mkdir [file dirname $result]
+    writefile $result "FAIL spec: $err\n"
+    puts "FAIL spec: $err"
+    exit 1
+}
 set scratch [file join [file dirname $result] sim_$corner[expr {$damaged ? "_damaged" : ""}]]
 file mkdir $scratch
 

@@ -9,7 +9,9 @@
 # cell boundary sits at (0,0); our cell is also tried flipped in X, flipped in
 # Y and rotated by 180 degrees (both flips).  For every candidate and
 # orientation the XOR area of each compared layer is computed; a kit cell
-# "equals" ours when the XOR is empty on all compared layers.
+# "equals" ours when the XOR area summed over the compared layers is at most
+# the spec's limits xor area_max (um2; 0: the XOR is empty on every layer).
+# FLOW_HOME must be set (the kit GDS is found there).
 #
 # Cell boundary (in this order, first layer that has shapes wins):
 #   235/4 prBoundary   (our cells have it)
@@ -32,13 +34,17 @@ import sys
 import time
 import pya
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402 (tests/spec.py)
+
 T0 = time.time()
 LAYERS = [(65, 20), (66, 20), (67, 20), (68, 20), (65, 44)]  # diff poly li1 met1 tap
 BOUNDARY = [((235, 4), "235/4 prBoundary"), ((236, 0), "236/0 prBoundary"),
             ((81, 4), "81/4 areaid.sc"), ((68, 20), "68/20 met1 bbox")]
 DBU = 0.001  # common grid, um
-KIT = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"),
-                   "platforms/sky130hs/gds/sky130_fd_sc_hs.gds")
+KIT_REL = "platforms/sky130hs/gds/sky130_fd_sc_hs.gds"  # under FLOW_HOME
+KIT = None        # set in main: FLOW_HOME unset is a FAIL, not a guessed path
+AREA_MAX = None   # spec limits xor area_max, set in main
 SELF_CELL = "sky130_fd_sc_hs__inv_1"
 
 g = globals()
@@ -127,7 +133,7 @@ def compare(layout, cell):
         for o, regs in ours.items():
             xa = xor_areas(regs, theirs)
             tot = sum(xa.values())
-            if tot == 0.0:
+            if tot <= AREA_MAX:
                 equal.append((kc.name, o))
             if best is None or tot < best[1]:
                 best = (kc.name, tot, o, xa)
@@ -152,6 +158,7 @@ def report(res, name):
         "%s:%d" % kv for kv in sorted(res["kinds"].items())))
     lines.append("layers=%s orientations=r0,flipX,flipY,r180"
                  % ",".join("%d/%d" % ld for ld in LAYERS))
+    lines.append("equal_when xor_um2<=%g (spec limits xor area_max)" % AREA_MAX)
     for kc, o in res["equal"]:
         lines.append("equal: %s orientation=%s" % (kc, o))
     if res["best"] is not None:
@@ -224,6 +231,12 @@ def selftest():
 
 
 try:
+    if not os.environ.get("FLOW_HOME"):
+        raise RuntimeError("FLOW_HOME is not set (the kit GDS is $FLOW_HOME/%s)" % KIT_REL)
+    KIT = os.path.join(os.environ["FLOW_HOME"], KIT_REL)
+    AREA_MAX = spec.num("limits", "xor", "area_max")
+    if not AREA_MAX >= 0:
+        raise RuntimeError("spec limits xor area_max %s is negative" % AREA_MAX)
     if arg_selftest:
         finish(selftest())
     else:

@@ -35,12 +35,10 @@
 
 namespace eval us {
     # Every characterization choice lives here.
+    # (corners and the model library are the spec's: spec/us_hs333.tcl)
     variable charcfg {
-        corners {
-            tt {lib tt vdd 1.80 temp 25  process 1.0 name tt_025C_1v80}
-            ss {lib ss vdd 1.60 temp 100 process 1.0 name ss_100C_1v60}
-        }
-        modellib  sky130A/libs.tech/combined/sky130.lib.spice
+        # Liberty nom_process of every corner
+        nom_process 1.0
         # index_1: input transition 20-80 % (ns), 7 points, all cells
         slews {0.01 0.025 0.06 0.15 0.35 0.7 1.5}
         # index_2: output load (pF), 7 points per drive strength
@@ -71,11 +69,11 @@ namespace eval us {
         # (first row: tau)
         tmax_div 50  tmax_min 0.0002
         # flip-flops (us/char_ff.tcl): clock-to-Q allowance in the settle
-        # window (ns, tt; scaled like r_drive), setup/hold push-out factor
-        # (thesis 4.3: clock-to-Q grown to 1.2x), bisection resolution (ns),
+        # window (ns, tt; scaled like r_drive; the setup/hold push-out factor
+        # is the spec's limits liberty ff_push), bisection resolution (ns),
         # constraint grid (slew indices, CLK x D; 2x2 keeps the 2-core make
         # test inside its hour) and its load (index_2 index)
-        ff_w_cq 0.6  ff_push 1.2  ff_bisect_tol 0.002
+        ff_w_cq 0.6  ff_bisect_tol 0.002
         ff_cons_idx {1 4}  ff_cons_load 3
         # step ceiling floor for the flip-flop benches (ns): their transients
         # are long and the solver's own error control sets the steps near
@@ -104,6 +102,7 @@ namespace eval us::ch {
     unset cfg line
 }
 source [file join $us::ch::root us char_ff.tcl]
+source [file join $us::ch::root us spec.tcl]
 if {[info commands ::us::T] eq ""} {
     source [file join $us::ch::root us template.tcl]
 }
@@ -131,12 +130,12 @@ proc us::ch::num {v} {
     return $s
 }
 
+# a corner of the spec as the characterizer names its fields: lib = model
+# section, name = the Liberty's corner name
 proc us::ch::corner {c} {
-    set cs [cfg corners]
-    if {![dict exists $cs $c]} {
-        error "unknown corner '$c' (known: [join [dict keys $cs] {, }])"
-    }
-    return [dict get $cs $c]
+    set s [us::spec::corner $c]
+    return [dict create lib [dict get $s models] vdd [dict get $s vdd] temp [dict get $s temp] \
+                process [cfg nom_process] name [dict get $s lib]]
 }
 proc us::ch::fullname {cell} {
     set lib [::us::T lib]
@@ -465,7 +464,7 @@ proc us::ch::interp {i1 i2 vals x y} {
 
 # ------------------------------------------------------------ decks
 proc us::ch::modellib {} {
-    return [file join $::env(PDK_ROOT) [cfg modellib]]
+    return [us::spec::modellib]
 }
 proc us::ch::deck_head {name corner cin} {
     set txt "* us::char bench $name $corner (generated)\n"
@@ -485,7 +484,7 @@ proc us::char {cell args} {
     }
     # validate everything before anything is written
     if {![info exists ::env(PDK_ROOT)] || ![file isfile [us::ch::modellib]]} {
-        error "us::char: PDK_ROOT is not set or has no [us::ch::cfg modellib]"
+        error "us::char: PDK_ROOT is not set or has no [us::spec kit pdk]/[us::spec kit models]"
     }
     set corners [dict get $opts -corners]
     if {![llength $corners]} { error "us::char: no corner given" }

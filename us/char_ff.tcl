@@ -7,7 +7,8 @@
 #    rise to 50 % Q, D settled half a clock phase before the edge; Q
 #    transition 20-80 %.
 #  * setup / hold by the thesis's definition (section 4.3): the data edge
-#    moves toward the clock edge until clock-to-Q has grown to ff_push (1.2)
+#    moves toward the clock edge until clock-to-Q has grown to ff_push (1.2,
+#    the spec's limits liberty ff_push: the checks judge by the same factor)
 #    times its relaxed value (or the wrong value is captured), bisected to
 #    ff_bisect_tol.  Setup: D changes to the new value ts before CLK (50 %
 #    to 50 %).  Hold: D leaves the captured value th after CLK.  Tables vs
@@ -225,7 +226,7 @@ proc us::ch::ff_capture {b cslew dslew c W v dmode tx tmax} {
 proc us::ch::ff_constraint {b cslew dslew c W v mode tmax} {
     set ref [ff_capture $b $cslew $dslew $c $W $v ref "" $tmax]
     if {$ref eq ""} { error "[dict get $b name] [dict get $b corner]: relaxed capture of $v failed (CLK slew $cslew, D slew $dslew)" }
-    set lim [expr {[cfg ff_push] * $ref}]
+    set lim [expr {[us::spec limits liberty ff_push] * $ref}]
     set pass [expr {$W / 2.0}]
     set fail [expr {-$W / 2.0}]
     foreach {x want} [list $pass 1 $fail 0] {

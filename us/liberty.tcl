@@ -59,7 +59,7 @@ proc us::liberty {corner args} {
     append L " * charge from the input source over the edge / VDD (Miller included).\n"
     append L " * Leakage: VDD * DC supply current per input state, nW.\n"
     append L " * Flip-flops: clock-to-Q 50 % CLK to 50 % Q; setup/hold by clock-to-Q\n"
-    append L " * push-out to [us::ch::cfg ff_push]x its relaxed value (bisected to [us::ch::cfg ff_bisect_tol] ns),\n"
+    append L " * push-out to [us::spec limits liberty ff_push]x its relaxed value (bisected to [us::ch::cfg ff_bisect_tol] ns),\n"
     append L " * vs CLK x D transition; definitions in us/char_ff.tcl. */\n"
     append L "library ([us::ch::q $lname]) \{\n"
     foreach {k v} [list technology ("cmos") delay_model table_lookup \

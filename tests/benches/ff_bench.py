@@ -6,10 +6,12 @@ per process; the binding and helpers are those of ff_func.py).
 
 CELL    msdff_1 | dice_tspc_1 | cpser_1 | dfxtp_1 (the kit's, storage nodes found from
         the extraction's connectivity)
-CORNER  tt | ss (as ff_func.py)
+CORNER  a corner of the spec (as ff_func.py: models, supply, temperature from spec/us_hs333.tcl)
 BENCH   timing  clock-to-Q rise/fall (relaxed), setup and hold by the thesis's definition
-                (clock-to-Q grows to 1.2x relaxed), both data polarities; D-to-Q
-        power   clock / data / internal power at 100, 50, 25, 12.5 % data activity
+                (clock-to-Q grows to `limits liberty ff_push` x relaxed, the factor the
+                Liberty's setup/hold use), both data polarities; D-to-Q
+        power   clock / data / internal power at 100, 50, 25, 12.5 % data activity (Q
+                checked against D every cycle at `limits sim logic_hi/logic_lo`)
         strike  critical charge of every single storage node and of the neighbouring
                 node pairs of the thesis's Table 4.5, both stored values, both clock phases
 RESULT  text file; first line PASS or FAIL, then "key value" lines read by
@@ -45,7 +47,9 @@ RELAX = 0.8e-9            # relaxed setup and hold: data edge this far from the 
 SLO, HLO = -0.4e-9, -0.6e-9   # setup / hold search ends (must fail there, else not found)
 TRES = 1e-12              # setup / hold bisection resolution
 TCBR, TGUARD = 16e-12, 8e-12  # coarse setup/hold search down to 16 ps, then +-8 ps guard
-KSLOW = 1.2               # thesis: setup/hold where clock-to-Q = 1.2 x relaxed
+# thesis: setup/hold where clock-to-Q = KSLOW x relaxed; the spec's factor, shared with
+# the Liberty characterization and its check
+KSLOW = F.spec.num('limits', 'liberty', 'ff_push')
 # power runs: clock period, cycles per activity (16 = whole periods of every pattern)
 TP, NCYC = 2e-9, 16
 ACTS = [1, 2, 4, 8]       # D toggles every n cycles: 100, 50, 25, 12.5 % activity
@@ -124,7 +128,7 @@ def safe(n):
 class Bench:
     def __init__(self, cell, corner, netl, scratch):
         self.cell, self.corner = cell, corner
-        c = F.CORNERS[corner]
+        c = F.corner_of(corner)
         self.vdd = c['vdd']
         cfg = CELLS[cell]
         if cfg is None:
@@ -145,7 +149,7 @@ class Bench:
                            '-exp(-max(time-v(t0c)*1e-9,0)/%g))' % (n, n, n, TF, TR, TF, TR))
         pclk, pd = self.power_stimulus()
         deck = ['* ff_bench.py: %s %s' % (cell, corner), '.lib "%s" %s' % (F.MODELLIB, c['lib']),
-                '.temp %d' % c['temp'],
+                '.temp %s' % c['temp'],
                 'VPWR VPWR 0 %s' % v, 'VGND VGND 0 0', 'VLD VLD 0 %s' % v,
                 'VCK VCK 0 %s' % v, 'VCK0 VCK0 0 %s' % v, 'VDS VDS 0 %s' % v, 'VDS0 VDS0 0 %s' % v,
                 '* ideal ramps (inverted: the driver inverts them back)',
@@ -331,7 +335,7 @@ class Bench:
                 tq = t0 + j * TP + TP / 2 + 0.45 * TP   # just before the next D change... end of high phase
                 dv = F.at(tv, w['d'], t0 + j * TP + TP / 2)
                 qv = F.at(tv, w['q'], tq)
-                bad += (qv > self.vdd / 2) != (dv > self.vdd / 2)
+                bad += not ((qv > F.HI * self.vdd) if dv > self.vdd / 2 else (qv < F.LO * self.vdd))
             if bad:
                 fails.append('activity %.1f %%: Q wrong in %d cycles' % (100.0 / n, bad))
             pc = (energy('vck#branch', t0, t1) - energy('vck0#branch', t0, t1)) / (t1 - t0)
@@ -355,6 +359,8 @@ class Bench:
         return w, tchk
 
     def flipped(self, w, ref, tchk):
+        """upset (the definition of the critical charge, not a limit): Q or a storage node
+        on the other side of VDD/2 than in the unstruck run"""
         for n in ['q'] + [x.lower() for x in self.cfg['nodes']]:
             if (F.at(w['time'], w[n], tchk) > self.vdd / 2) != (F.at(ref['time'], ref[n], tchk) > self.vdd / 2):
                 return True
@@ -380,8 +386,9 @@ class Bench:
         for v in (0, 1):
             for phase in ('lo', 'hi'):
                 ref, tchk = self.strike_run(v, phase, None)
-                if (F.at(ref['time'], ref['q'], tchk) > self.vdd / 2) != bool(v):
-                    return False, ['reference run D=%d CLK=%s: Q wrong' % (v, phase)], res
+                qr = F.at(ref['time'], ref['q'], tchk)
+                if not ((qr > F.HI * self.vdd) if v else (qr < F.LO * self.vdd)):
+                    return False, ['reference run D=%d CLK=%s: Q wrong (%.2f V)' % (v, phase, qr)], res
                 for grp in [(n,) for n in self.cfg['nodes']] + list(self.cfg['pairs']):
                     qc, sign = self.qcrit(v, phase, ref, grp)
                     key = 'qcrit_%s_D%d_%s' % ('+'.join(grp), v, phase)
@@ -394,9 +401,11 @@ class Bench:
 
 
 def main(argv):
-    if len(argv) != 5 or argv[0] not in CELLS or argv[1] not in F.CORNERS or \
-            argv[4] not in ('timing', 'power', 'strike'):
+    if len(argv) != 5 or argv[0] not in CELLS or argv[4] not in ('timing', 'power', 'strike'):
         print(__doc__)
+        return 2
+    if argv[1] not in F.spec.corners():
+        print("unknown corner '%s' (known: %s)" % (argv[1], ', '.join(F.spec.corners())))
         return 2
     cell, corner, netl, result, bench = argv
     netl, result = os.path.abspath(netl), os.path.abspath(result)

@@ -5,9 +5,11 @@ models loaded once per run).
     python3 tests/benches/ff_func.py CELL CORNER [--netlist F] [--period T] [--qmax FC] [--fixed] [--out DIR] TEST...
 
 CELL    dice_tspc_1 | cpser_1 | msdff_1      (netlisted from cells/CELL/*.sch unless --netlist)
-CORNER  tt (tt models, 1.80 V, 25 C) | ss (ss models, 1.60 V, 100 C)
+CORNER  a corner of the spec (spec/us_hs333.tcl `corners`: model section, supply, temperature)
 TEST    func    random sequence of NBITS clocked bits with distractor pulses on D while
-                CLK=1; Q checked over every cycle; clock-to-Q from the same run
+                CLK=1; Q checked over every cycle from `limits ff settle` x T after the edge
+                to the next edge against `limits sim logic_hi/logic_lo`; clock-to-Q from
+                the same run
         strike  charge injected into each storage node, both stored values, both clock
                 phases; critical charge bisected to 1 %
         margin  keeper widths scaled up by kkeep until a write fails
@@ -17,10 +19,19 @@ Results: DIR/<cell>_<corner>_<test>.txt (DIR default build/ff); exit 1 if func f
 import ctypes, ctypes.util, os, random, re, subprocess, sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+sys.path.insert(0, os.path.join(ROOT, 'tests'))
+import spec                                         # noqa: E402  the library's spec (limits, corners)
+
 BENCH = os.path.join(ROOT, 'tests', 'benches', 'ff_tb.sp.in')
-MODELLIB = os.path.join(os.environ['PDK_ROOT'], 'sky130A', 'libs.tech', 'combined', 'sky130.lib.spice')
-RCFILE = os.path.join(os.environ['PDK_ROOT'], 'sky130A', 'libs.tech', 'xschem', 'xschemrc')
-CORNERS = {'tt': dict(lib='tt', vdd=1.80, temp=25), 'ss': dict(lib='ss', vdd=1.60, temp=100)}
+MODELLIB = spec.modellib()
+RCFILE = os.path.join(os.environ['PDK_ROOT'], spec.get('kit', 'pdk'), 'libs.tech', 'xschem', 'xschemrc')
+
+
+def corner_of(name):
+    """a corner of the spec: model section, supply (V, float), temperature (C, text)"""
+    c = spec.corner(name)
+    return dict(lib=c['models'], vdd=float(c['vdd']), temp=c['temp'])
+
 
 # storage nodes (strike targets) and, for the margin test, the keepers that fight a write
 CELLS = {
@@ -33,9 +44,10 @@ CELLS = {
 }
 TR, TF = 5e-12, 50e-12        # strike pulse time constants
 NBITS, SEED = 40, 6           # functional run: bits, random seed
-T = 2e-9                      # functional clock period (--period); Q must settle by 0.3 T
+T = 2e-9                      # functional clock period (--period)
 TEDGE = 50e-12                # CLK / D transition time
-LO, HI = 0.2, 0.8             # logic thresholds, fraction of VDD
+# logic thresholds (fraction of VDD): the extracted-netlist simulation's, from the spec
+LO, HI = spec.num('limits', 'sim', 'logic_lo'), spec.num('limits', 'sim', 'logic_hi')
 QMAX = 100.0                  # largest strike charge tried (fC, --qmax)
 FIXED = False                 # --fixed: strike at QMAX only, no bisection
 
@@ -157,7 +169,7 @@ def crossing(tv, yv, level, t0, t1):
 
 class Bench:
     def __init__(self, cell, corner, netlist_path, outdir):
-        self.cell, self.c, self.outdir = cell, CORNERS[corner], outdir
+        self.cell, self.c, self.outdir = cell, corner_of(corner), outdir
         self.corner = corner
         self.vdd = self.c['vdd']
         dut, self.ndev = flatten(netlist_path, CELLS[cell]['keepers'])
@@ -238,16 +250,19 @@ class Bench:
                 for i in range(1, len(tv)) if tv[i - 1] >= t0p) * self.vdd
         pwr = e / (tv[-1] - t0p)
         vdd, fails, rows, tcq = self.vdd, [], [], []
+        settle = spec.num('limits', 'ff', 'settle')      # Q settled by settle x T after the edge
         for k in range(NBITS):
             r = k * T + T / 2
-            t_a, t_b = r + 0.3 * T, min(r + T + 0.02 * T, tstop)
+            t_a, t_b = r + settle * T, min(r + T + 0.02 * T, tstop)
             seg = [q[i] for i in range(len(tv)) if t_a <= tv[i] <= t_b]
+            if not seg:                            # a window past the next edge checks nothing
+                raise RuntimeError('limits ff settle = %g leaves no window to check Q in' % settle)
             ok = (min(seg) > HI * vdd) if bits[k] else (max(seg) < LO * vdd)
             prev = bits[k - 1] if k else None
             cq = None
             if prev is not None and prev != bits[k]:
                 tc = crossing(tv, ck, vdd / 2, r - 0.1 * T, r + 0.1 * T)
-                tq = crossing(tv, q, vdd / 2, r, r + 0.3 * T)
+                tq = crossing(tv, q, vdd / 2, r, r + settle * T)
                 if tc is not None and tq is not None:
                     cq = tq - tc
                     tcq.append((bits[k], cq))
@@ -260,9 +275,10 @@ class Bench:
         fall = [x for b, x in tcq if not b]
         def stat(x):
             return '%.1f ps (max %.1f, %d edges)' % (1e12 * sum(x) / len(x), 1e12 * max(x), len(x)) if x else 'n/a'
-        summ = '%s %s %s T=%g ns: %d bits (%d distractor pulses), %d devices, failures %d; clk-Q rise %s, fall %s, ' \
-               '5 inv_1 loads; cell supply power %.1f uW (%.1f fJ per cycle)' % ('PASS' if not fails else 'FAIL', self.cell, self.corner, T * 1e9, NBITS, sum(distract),
-                                  self.ndev, len(fails), stat(rise), stat(fall), pwr * 1e6, pwr * T * 1e15)
+        summ = '%s %s %s T=%g ns: %d bits (%d distractor pulses), %d devices, failures %d (Q past %g/%g VDD from %g T); ' \
+               'clk-Q rise %s, fall %s, 5 inv_1 loads; cell supply power %.1f uW (%.1f fJ per cycle)' % (
+                   'PASS' if not fails else 'FAIL', self.cell, self.corner, T * 1e9, NBITS, sum(distract),
+                   self.ndev, len(fails), LO, HI, settle, stat(rise), stat(fall), pwr * 1e6, pwr * T * 1e15)
         return not fails, summ, rows
 
     # ------------------------------------------------------------------ strike
@@ -401,8 +417,11 @@ def main(argv):
             outdir = os.path.abspath(next(it))
         else:
             args.append(a)
-    if len(args) < 3 or args[0] not in CELLS or args[1] not in CORNERS:
+    if len(args) < 3 or args[0] not in CELLS:
         print(__doc__)
+        return 2
+    if args[1] not in spec.corners():
+        print("unknown corner '%s' (known: %s)" % (args[1], ', '.join(spec.corners())))
         return 2
     cell, corner, tests = args[0], args[1], args[2:]
     tests.sort(key=lambda t: t != 'func')     # func first: the others alter the sources

@@ -8,14 +8,37 @@ KLayout XOR against every same-width cell of the kit's `sky130_fd_sc_hs`.
 
 ## Two commands
 
-    make -j$(nproc)          # build the library into build/ (GDS, extraction, LEF, Verilog, tech LEF)
-    make -j$(nproc) test     # sign-off of every cell; prints build/reports/signoff.txt
+    make -j$(nproc)          # build the library into build/ (GDS, extraction, LEF, Verilog, tech LEF, Liberty)
+    make -j$(nproc) test     # every check; prints the sign-off report and the figures not yet met
 
 Needs only the tools of the machine (see below) and `PDK_ROOT` (with `sky130A`)
 and `FLOW_HOME` (OpenROAD-flow-scripts, read for the kit's sky130hs tech LEF
-and GDS) in the environment. Everything generated goes to `build/` (ignored).
+and GDS) in the environment; `make check-env` (scripts/check_env.sh) names
+whatever is missing. `.ci/run` installs the Debian packages of any missing
+tool, checks the rest and runs the test command; it passes with an empty
+HOME (`HOME=$(mktemp -d) bash .ci/run`). Everything generated goes to `build/` (ignored).
 `make update` copies the regenerated small views (.mag, .lef, .v, merged LEF,
-report) into the tree; `make test` fails if a committed view differs.
+Liberty, reports) into the tree; `make test` fails if a committed view differs.
+
+## The spec: limits and targets as data
+
+[spec/us_hs333.tcl](spec/us_hs333.tcl) holds, as one Tcl dict, every **limit** a
+check judges against (DRC counts, LVS result, simulation thresholds, leakage
+bounds, the strike charge, the side bands, the Liberty check's tolerance, the
+block's violation counts, slack and skew), every **target** the library aims
+at (ratios to the kit's sky130_fd_sc_hs cells, critical charges, the
+characterizer's speed, the regbank's area and skew, the time of `make test`),
+the **corners** (tt: 1.80 V, 25 C with the nominal RC; ss: 1.60 V, 100 C with
+the max RC, sky130A's OpenRCX *.calibre rules) and the routed block's **SDC**
+values. Tests read it through `us::spec` (us/spec.tcl), `tclsh
+scripts/spec.tcl get ...` or tests/spec.py; none keeps a limit of its own, and
+a rule depends only on the part of the spec it reads.
+
+A missed limit fails `make test`. A missed target does not: `make test` ends
+with **Figures not yet met** (tests/targets.tcl, [reports/targets.txt](reports/targets.txt)),
+each target with its measured value and the report it came from; a target
+nobody measured is a row too. `make release TAG=v1.0` runs the tests and
+refuses to tag while that list has a row.
 
 ## In Magic
 

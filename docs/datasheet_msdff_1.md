@@ -22,7 +22,7 @@ Benches (tests/benches/ff_bench.py, on the extracted netlists with parasitic C; 
 extracted from the kit GDS into build/kit by scripts/kit_extract.tcl, comparison only):
 - drivers: CLK by an inverter of W 4.48/2.96 um (p/n, on supply VCK), D by one of W 2.24/1.48 um
   (on VDS), each from an ideal 50 ps ramp; Q loaded by five inv_1 (own supply, not counted).
-  Times are at the cell's pins, VDD/2. tt = tt models, 1.80 V, 25 C; ss = ss, 1.60 V, 100 C.
+  Times are at the cell's pins, VDD/2. tt = tt models, 1.80 V, 25 C; ss = ss models, 1.60 V, 100 C.
 - timing: clock-to-Q with the data edge 800 ps before the clock edge (relaxed). Setup: the
   data edge moves toward the clock edge until clock-to-Q reaches 1.2x the relaxed value
   (or the capture fails); hold: D valid from 800 ps before the edge returns to the old
@@ -33,7 +33,7 @@ extracted from the kit GDS into build/kit by scripts/kit_extract.tcl, comparison
   toggling every 1, 2, 4, 8 cycles (100, 50, 25, 12.5 % activity), 16 cycles each. Clock
   and data power = energy of the driver supplies minus that of an identical unloaded twin
   driver on the same stimulus; internal = the cell's VPWR (includes driving Q's load).
-  Q is also checked against D every cycle.
+  Q is also checked against D every cycle (past 0.2 / 0.8 VDD).
 - strike: double-exponential current (tau rise 5 ps, tau fall 50 ps) into a storage node,
   pulling it toward the opposite value; in pairs, the same charge into both nodes at the
   same instant, each toward its own opposite value (thesis Table 4.5). Written at 0.2 ns,
@@ -122,8 +122,8 @@ Qcrit node pair, min               fC       6.91     1.23     5.62
 One single-node charge that dice_tspc_1 holds on every storage node, both values, both clock phases, while msdff_1 flips at the same charge (asserted at tt and ss):
 
 ```
-PASS strike tt at 20 fC: dice_tspc_1 holds in 16/16 cases, msdff_1 flips in 5/24
-PASS strike ss at 20 fC: dice_tspc_1 holds in 16/16 cases, msdff_1 flips in 8/24
+PASS strike tt at 20 fC: dice_tspc_1 flips in 0/16 cases (max 0), msdff_1 in 5/24 (min 1)
+PASS strike ss at 20 fC: dice_tspc_1 flips in 0/16 cases (max 0), msdff_1 in 8/24 (min 1)
 ```
 
 ## Critical charge per node and node pair (fC)
