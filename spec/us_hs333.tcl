@@ -71,6 +71,9 @@ limits {
         nodev_imax 1e-9
         # decap capacitance: within +-tol of Cox * sum(W*L) + extracted C
         decap_tol 0.30
+        # the families' comparison with the kit (tests/compare.tcl): an
+        # output settled within settle_tol x VDD of its rail by the window's end
+        settle_tol 0.02
     }
     # LEF: every cell keeps met2/met3 this far from its left and right
     # edges (um): the PDN's via stacks on the tap columns (us/flop.tcl)

@@ -384,10 +384,12 @@ foreach c $CELLS {
     }
     if {[dict size $m] < 12} { continue }
     set inv [dict get $POL $c]
-    # settled at the end of both windows?
+    # settled at the end of both windows (within the spec's settle_tol x VDD
+    # of the rail: the energy window must hold the whole edge)?
     set v1 [dict get $m vend1]; set v2 [dict get $m vend2]
     set e1 [expr {$inv ? 0.0 : $VDD}]; set e2 [expr {$inv ? $VDD : 0.0}]
-    if {abs($v1 - $e1) > 0.02*$VDD || abs($v2 - $e2) > 0.02*$VDD} {
+    set stol [expr {[us::spec limits sim settle_tol] * $VDD}]
+    if {abs($v1 - $e1) > $stol || abs($v2 - $e2) > $stol} {
         lappend failed "$c: output not settled in the window ($v1 V, $v2 V)"
     }
     set cn ${LIBNAME}__$c

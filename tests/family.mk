@@ -3,7 +3,7 @@
 # and the median and worst ratios as figures for the spec's targets
 FAMILY := $(filter $(LIB)__inv_% $(LIB)__buf_% $(LIB)__clkinv_% $(LIB)__clkbuf_%,$(NAMES))
 $(B)/reports/family_vs_kit.txt $(B)/figures/family.txt &: $(foreach n,$(FAMILY),$(call STAMPN,$(n))) $(B)/lef/$(LIB)_tech.tlef \
-    tests/compare.tcl $(call SPEC,corners) $(call SPEC,kit)
+    tests/compare.tcl us/spec.tcl $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,limits.sim.settle_tol)
 	@mkdir -p $(B)/reports
 	tclsh tests/compare.tcl $(B)/reports/family_vs_kit.txt $(B)/figures/family.txt >$(B)/reports/compare.log 2>&1 || { tail -5 $(B)/reports/compare.log; exit 1; }
 FIGURES += $(B)/figures/family.txt

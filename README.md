@@ -89,9 +89,13 @@ value), pin and arc energies and leakage (settled: 1 µs after the capture); the
 block with the tt clock-to-Q, setup and hold.
 `tests/libcheck.tcl` checks it in `make test`: OpenSTA reads both files and
 reports a path, arcs re-simulated at grid and off-grid points, a halved delay
-caught, ss slower than tt for every arc, bad input refused, determinism, and
-for the flip-flops an independent bench: clock-to-Q at a seeded grid point,
-and each setup/hold entry met at the table value but not 0.1 ns closer.
+caught, ss slower than tt for every arc, bad input refused (a made-up corner
+among them), determinism, and for the flip-flops an independent bench:
+clock-to-Q at a seeded grid point, and each setup/hold entry met at the table
+value but not `ff_margin` (0.1 ns) closer. It runs as separate make jobs
+(tests/lib.mk: a plan, one simulation job per group of cells or flip-flop and
+corner, one job per other check, and a gather that judges them against the
+spec), so `make -j` spreads it over the cores.
 `make charlib` (about 12 min, not part of `make test`) characterizes inv_1 and
 buf_4 again with CharLib (PyPI, in a venv under build/) and puts both, and our
 delays beside the kit's, in [reports/charlib_vs_us.txt](reports/charlib_vs_us.txt).
@@ -102,7 +106,17 @@ tap column: [docs/template.md](docs/template.md) says why).
 `make test` places and routes `tests/cases/block` (every row cell, and a
 shift register of eight of each flip-flop on one clock that CTS buffers with
 our clkbuf cells), signs off the routed GDS (Magic DRC, KLayout deck, netgen
-LVS) and times it with OpenSTA at tt and ss (setup, hold, skew).
+LVS) and times it with OpenSTA at every corner of the spec, each with the
+parasitics of the RC corner the spec pairs with it (OpenRCX on the final
+database with sky130A's rules: tt with nom, ss with max; tests/block_rc.tcl).
+Judged against the spec's `limits block`: setup and hold slack with the SDC's
+derates, the clock tree's own skew (a second run with the derates at 1: the
+derates' margin is in the slacks), max slew/capacitance/fanout violations and
+OpenSTA warnings. `tests/sdc_check.tcl` compares the block's SDC and the
+flow's 6_final.sdc value by value with the spec's `block_sdc`, and each STA
+corner's Liberty and RC corner with the spec's corners; damaged copies (the
+clock period one step off, a derate changed, ss timed with the nominal RC)
+must fail it, and so must a spec without a limit.
 `make compare-block` runs the same netlist on the kit's cells through the stock
 sky130hs platform and writes [reports/block_vs_kit.txt](reports/block_vs_kit.txt).
 
@@ -131,9 +145,11 @@ data and internal power from separate driver and cell supplies at 100, 50, 25
 and 12.5 % data activity, 500 MHz) and *strike* (critical charge of every
 storage node and of the neighbouring node pairs of the thesis's Table 4.5,
 both stored values, both clock phases, to 1 %). A bench that does not converge
-or finds no setup/hold fails the test. The 18 jobs take 603 s of CPU (timing
-36-44 s, power 12-16 s, strike 36-65 s each; 5 min 19 s on 2 cores with
-`taskset -c 0,1 make -j2`); every bench runs ngspice single-threaded
+or finds no setup/hold fails the test. The same benches run on the kit's
+dfxtp_1 (extracted from its GDS into build/kit for the comparison only: tt
+timing, power and strike, ss strike), and `tests/ff_report.py` writes the
+ratios the spec's flip-flop targets name (build/figures/ff.txt). The 18 jobs
+take about 330 s of CPU and dfxtp_1's 4 about 77 s; every bench runs ngspice single-threaded
 (`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
 cores were several times slower. The whole `make test` from a clean clone with
 them: 45 min 47 s on 2 cores (`taskset -c 0,1 make -j2 test`, shared machine),
@@ -154,15 +170,20 @@ of the circuits from the thesis, sizing and measured figures:
     us/            the package: template.tcl (all figures), paint.tcl (painter procs),
                    cells.tcl (one generator per function), flop.tcl (column painter and
                    router of the storage cells), arrange.tcl (rows for sign-off),
-                   views.tcl (LEF and Verilog writers), us.tcl (us::cell)
+                   views.tcl (LEF and Verilog writers), us.tcl (us::cell),
+                   spec.tcl (us::spec, the reader of spec/), char.tcl, char_ff.tcl,
+                   liberty.tcl (the characterizer and the Liberty writer)
     cells/         one folder per cell: .sch .sym .mag .lef .v
-    scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers
-    tests/         the checks (tests.mk and flow.mk drive them), damage tests, benches
+    scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers, spec.tcl
+                   (the spec from the shell), check_env.sh (what the machine lacks)
+    spec/          us_hs333.tcl: every limit and target, the corners, the block's SDC values
+    tests/         the checks (tests.mk, lib.mk, ff.mk, family.mk, flow.mk drive them),
+                   damage tests, benches; targets.tcl (the figures not yet met)
     tests/cases/   the inputs the project writes: the routed block, the Liberty check netlist
     flow/          the OpenROAD-flow-scripts platform
     lib/           Liberty at tt and ss (committed copies of the build's)
     docs/          template drawing and notes
-    reports/       signoff.txt (committed copy of the last make test)
+    reports/       signoff.txt and targets.txt (committed copies of the last make test)
 
 ## Tool versions (as found on the machine the library is built and checked with)
 
