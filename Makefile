@@ -89,7 +89,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 define SCH_RULE
 $(B)/cells/$(LIB)__$(1)/sch.spice: cells/$(1)/$(LIB)__$(1).sch
 	@mkdir -p $$(dir $$@)
-	cd $$(dir $$@) && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1' \
+	@# a HOME of the build's own: xschem makes ~/.xschem at its first start,
+	@# and parallel first starts race for it (and a user's settings stay out)
+	@mkdir -p $(B)/home/.xschem
+	cd $$(dir $$@) && HOME=$(B)/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set lvs_netlist 1; set top_subckt 1' \
 	  -o $$(dir $$@) -N sch.spice $(ROOT)/$$< >xschem.log 2>&1
 	@test -s $$@
 endef

@@ -94,9 +94,12 @@ class Ngspice:
 
 def netlist(cell, outdir):
     sch = os.path.join(ROOT, 'cells', cell, 'us_hs333__%s.sch' % cell)
+    # the build's own HOME, as the Makefile gives xschem (its ~/.xschem)
+    home = os.path.join(ROOT, 'build', 'home')
+    os.makedirs(os.path.join(home, '.xschem'), exist_ok=True)
     subprocess.run(['xschem', '-n', '-s', '-q', '-x', '--rcfile', RCFILE, '--tcl',
                     'set lvs_netlist 1; set top_subckt 1', '-o', outdir, '-N', cell + '.spice', sch],
-                   check=True, capture_output=True)
+                   check=True, capture_output=True, env=dict(os.environ, HOME=home))
     return os.path.join(outdir, cell + '.spice')
 
 
