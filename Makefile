@@ -30,6 +30,12 @@ STAMP  = $(B)/cells/$(1)/.done
 # the checks that read it (scripts/spec.tcl section)
 SPECSRC := spec/$(LIB).tcl us/spec.tcl scripts/spec.tcl
 SPEC     = $(B)/spec/$(1).txt
+# the spec's corners and the Liberty file of each (<lib>__<corner lib>.lib);
+# without tclsh there are none, and make check-env names the missing tool
+CORNERS := $(shell tclsh scripts/spec.tcl corners 2>/dev/null)
+$(if $(CORNERS),,$(if $(shell command -v tclsh),$(error no corners from the spec (tclsh scripts/spec.tcl corners))))
+LIBOF    = $(B)/lib/$(LIB)__$(shell tclsh scripts/spec.tcl get corners $(1) lib).lib
+LIBFILES := $(foreach c,$(CORNERS),$(call LIBOF,$(c)))
 
 .PHONY: all test test-run release update clean check-env charlib compare-ff
 # a check that fails leaves no result file behind, so the next run repeats it
@@ -38,7 +44,7 @@ SPEC     = $(B)/spec/$(1).txt
 ARCS  := $(filter $(LIB)__inv_% $(LIB)__buf_% $(LIB)__clkinv_% $(LIB)__clkbuf_%,$(NAMES))
 all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS) $(FNAMES),$(B)/cells/$(n)/.specify) \
      $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES) $(FNAMES),$(B)/png/$(n).png) \
-     $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib
+     $(LIBFILES)
 
 # every tool, the kit (PDK=nokit or a PDK_ROOT without it is refused) and
 # FLOW_HOME, each named when missing (scripts/check_env.sh)
@@ -78,11 +84,11 @@ define CHAR_RULE
 $(B)/char/$(1)/%.tbl: $(B)/cells/%/.done $(CHARDEPS)
 	tclsh scripts/char.tcl $$* $(1) >/dev/null
 endef
-$(foreach c,tt ss,$(eval $(call CHAR_RULE,$(c))))
-$(B)/lib/$(LIB)__tt_025C_1v80.lib: $(foreach n,$(NAMES) $(FNAMES),$(B)/char/tt/$(n).tbl) $(LIBDEPS)
-	tclsh scripts/char.tcl --lib tt $(NAMES) $(FNAMES)
-$(B)/lib/$(LIB)__ss_100C_1v60.lib: $(foreach n,$(NAMES) $(FNAMES),$(B)/char/ss/$(n).tbl) $(LIBDEPS)
-	tclsh scripts/char.tcl --lib ss $(NAMES) $(FNAMES)
+define LIB_RULE
+$(call LIBOF,$(1)): $(foreach n,$(NAMES) $(FNAMES),$(B)/char/$(1)/$(n).tbl) $(LIBDEPS)
+	tclsh scripts/char.tcl --lib $(1) $(NAMES) $(FNAMES)
+endef
+$(foreach c,$(CORNERS),$(eval $(call CHAR_RULE,$(c)))$(eval $(call LIB_RULE,$(c))))
 
 # schematic netlist for LVS, exported by xschem from the committed .sch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -112,7 +118,7 @@ update: all
 	  cmp -s <(grep -v '^timestamp ' $(B)/cells/$$n/$$n.$$e) <(grep -v '^timestamp ' cells/$$c/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/cells/$$n/$$n.$$e cells/$$c/; done; done
 	cp $(B)/lef/$(LIB).lef lef/
-	@mkdir -p lib; for l in tt_025C_1v80 ss_100C_1v60; do cp $(B)/lib/$(LIB)__$$l.lib lib/; done
+	@mkdir -p lib; cp $(LIBFILES) lib/
 	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
 
 $(B)/spec/%.txt: $(SPECSRC)
@@ -125,7 +131,7 @@ include tests/family.mk
 include tests/flow.mk
 
 # the report over every check, cells and block
-$(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl
+$(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl us/spec.tcl $(call SPEC,corners)
 	@mkdir -p $(dir $@)
 	tclsh tests/report.tcl $(B) $@ $(NAMES) $(FNAMES)
 

@@ -10,7 +10,7 @@ FF_SPEC_BENCH := $(FF_SPEC_SIM) $(call SPEC,limits.liberty.ff_push)
 
 # the flip-flops' extracted-netlist simulation (tests.mk's FF_SIM rule runs
 # tests/ffsim.sh): the parts of the spec it reads, and the script
-$(foreach n,$(FNAMES),$(foreach k,tt ss,$(T)/$(n)/sim_$(k).txt)): $(FF_SPEC_FUNC) tests/ffsim.sh tests/spec.py
+$(foreach n,$(FNAMES),$(foreach k,$(CORNERS),$(T)/$(n)/sim_$(k).txt)): $(FF_SPEC_FUNC) tests/ffsim.sh tests/spec.py
 
 # storage cells: hardness assertion (a strike charge dice_tspc_1 survives on
 # every node and msdff_1 does not) and the damaged dice_tspc_1 copies
@@ -40,14 +40,14 @@ $(5)/$(1)_$(2)_$(3).txt: $(6) tests/benches/ff_bench.py tests/benches/ff_func.py
 	@mkdir -p $$(dir $$@)
 	python3 tests/benches/ff_bench.py $(1) $(2) $(4) $$@ $(3) >/dev/null 2>$$@.err || { cat $$@; exit 1; }
 endef
-$(foreach c,$(FLOPS),$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,$(c),$(k),$(b),$(B)/cells/$(LIB)__$(c)/$(LIB)__$(c).pex.spice,$(FFB),$(call STAMPN,$(LIB)__$(c)))))))
-FFB_RESULTS := $(foreach c,$(FLOPS),$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(FFB)/$(c)_$(k)_$(b).txt)))
+$(foreach c,$(FLOPS),$(foreach k,$(CORNERS),$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,$(c),$(k),$(b),$(B)/cells/$(LIB)__$(c)/$(LIB)__$(c).pex.spice,$(FFB),$(call STAMPN,$(LIB)__$(c)))))))
+FFB_RESULTS := $(foreach c,$(FLOPS),$(foreach k,$(CORNERS),$(foreach b,$(FFBENCH),$(FFB)/$(c)_$(k)_$(b).txt)))
 # the same benches on the kit's dfxtp_1 (ff_report.py KIT_TEST names those of make test)
 KITFF   := $(B)/kit/sky130_fd_sc_hs__dfxtp_1.pex.spice
 KFFB    := $(B)/kit/ffb
-$(foreach k,tt ss,$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,dfxtp_1,$(k),$(b),$(KITFF),$(KFFB),$(KITFF)))))
+$(foreach k,$(CORNERS),$(foreach b,$(FFBENCH),$(eval $(call FF_BENCH,dfxtp_1,$(k),$(b),$(KITFF),$(KFFB),$(KITFF)))))
 KFFB_TEST    := $(foreach b,$(FFBENCH),$(KFFB)/dfxtp_1_tt_$(b).txt) $(KFFB)/dfxtp_1_ss_strike.txt
-KFFB_RESULTS := $(foreach k,tt ss,$(foreach b,$(FFBENCH),$(KFFB)/dfxtp_1_$(k)_$(b).txt))
+KFFB_RESULTS := $(foreach k,$(CORNERS),$(foreach b,$(FFBENCH),$(KFFB)/dfxtp_1_$(k)_$(b).txt))
 
 $(T)/ff_bench.txt: $(FFB_RESULTS) $(KFFB_TEST) tests/ff_report.py tests/spec.py $(call SPEC,corners) $(call SPEC,kit)
 	python3 tests/ff_report.py --check $@ --build $(B) || { cat $@; exit 1; }
@@ -55,7 +55,7 @@ RESULTS += $(T)/ff_bench.txt
 
 # the figures of the spec's flip-flop targets (ratios to dfxtp_1 at tt; CLK
 # capacitance from the tt Liberty files)
-$(B)/figures/ff.txt: $(T)/ff_bench.txt $(B)/lib/$(LIB)__tt_025C_1v80.lib tests/ff_report.py tests/spec.py \
+$(B)/figures/ff.txt: $(T)/ff_bench.txt $(call LIBOF,tt) tests/ff_report.py tests/spec.py \
                      $(call SPEC,corners) $(call SPEC,kit)
 	python3 tests/ff_report.py --figures $@ --build $(B)
 FIGURES += $(B)/figures/ff.txt

@@ -17,7 +17,7 @@ $(ROOT)/tests/cases/block/block.v: tests/cases/block/gen_block.tcl
 
 FLOW_INPUTS := tests/cases/block/block.v tests/cases/block/config.mk tests/cases/block/block.sdc tests/cases/block/io.tcl tests/cases/block/floorplan.tcl \
   $(wildcard flow/platform/us_hs333/*) $(B)/platform/tapcell.tcl $(B)/platform/make_tracks.tcl $(B)/platform/figures.tcl \
-  $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(B)/lib/$(LIB)__tt_025C_1v80.lib $(foreach n,$(NAMES) $(FNAMES),$(call STAMPN,$(n)))
+  $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(call LIBOF,tt) $(foreach n,$(NAMES) $(FNAMES),$(call STAMPN,$(n)))
 
 $(FB)/.done: $(FLOW_INPUTS)
 	@rm -rf $(FB); mkdir -p $(FB)
@@ -44,7 +44,7 @@ $(T)/block/drc_klayout.txt: $(T)/block/drc_magic.txt tests/drc_klayout.sh tests/
 
 # OpenSTA at every corner of the spec with the SPEF of the RC corner the spec
 # pairs it with (OpenRCX on the final database, tests/block_rc.tcl)
-$(T)/block/sta.txt: $(FB)/.done $(B)/lib/$(LIB)__tt_025C_1v80.lib $(B)/lib/$(LIB)__ss_100C_1v60.lib tests/block_sta.sh tests/block_timing.tcl \
+$(T)/block/sta.txt: $(FB)/.done $(LIBFILES) tests/block_sta.sh tests/block_timing.tcl \
                     tests/block_rc.tcl $(BLKLIM) $(call SPEC,corners) $(call SPEC,rc) $(call SPEC,kit)
 	tests/block_sta.sh $(BLKRES) $(BLK) $(B) $@ || { cat $@; exit 1; }
 
@@ -87,11 +87,17 @@ $(BD)/limits.txt: $(T)/block/sta.txt $(T)/block/route.txt tests/block_sta.sh tes
 	  echo "PASS a missing limit fails: sta [$$(cut -c1-80 $(BD)/nolimit/sta.txt)] route [$$(cut -c1-80 $(BD)/nolimit/route.txt)]" >$@; \
 	else echo "FAIL a spec without a limit did not fail its check (see $(BD)/nolimit)" >$@; cat $@; exit 1; fi
 
+# each STA and route gate one step past its limit fails, and at it passes
+# (copies of the real logs with one figure moved: tests/block_edges.sh)
+$(BD)/edges.txt: $(T)/block/sta.txt $(T)/block/route.txt tests/block_edges.sh tests/block_sta.sh tests/route_check.sh $(BLKLIM) \
+                 $(call SPEC,corners)
+	tests/block_edges.sh $(BLKRES) $(BLK) $(B) $(T)/block $(BLKLOG) $(BLKREP) $(BD)/edges $@ || { cat $@; exit 1; }
+
 BLOCK_RESULTS := $(T)/block/route.txt $(T)/block/drc_magic.txt $(T)/block/lvs.txt $(T)/block/drc_klayout.txt $(T)/block/sta.txt \
-                 $(T)/block/sdc.txt $(BD)/sdc.txt $(BD)/limits.txt
+                 $(T)/block/sdc.txt $(BD)/sdc.txt $(BD)/limits.txt $(BD)/edges.txt
 
 # the block beside the kit (not part of make test: it runs a second flow)
 .PHONY: compare-block
-compare-block: $(FB)/.done $(B)/lib/$(LIB)__ss_100C_1v60.lib tests/block_compare.sh tests/block_stats.tcl tests/block_timing.tcl tests/block_rc.tcl
+compare-block: $(FB)/.done $(LIBFILES) tests/block_compare.sh tests/block_stats.tcl tests/block_timing.tcl tests/block_rc.tcl
 	@mkdir -p $(B)/reports
 	tests/block_compare.sh $(B) $(B)/reports/block_vs_kit.txt

@@ -1,16 +1,12 @@
 # Liberty checks (included by the Makefile)
-# the Liberty file of every corner of the spec: build/lib/<lib>__<corner lib>.lib
-LIBCORNERS := $(shell tclsh scripts/spec.tcl corners)
-# (without tclsh there is none: make check-env names the missing tool)
-$(if $(LIBCORNERS),,$(if $(shell command -v tclsh),$(error tests/lib.mk: no corners from the spec (tclsh scripts/spec.tcl corners))))
-LIBFILES   := $(foreach c,$(LIBCORNERS),$(B)/lib/$(LIB)__$(shell tclsh scripts/spec.tcl get corners $(c) lib).lib)
+# (the spec's corners and their Liberty files, CORNERS and LIBFILES, come from the Makefile)
 
 # the committed Liberty files equal the regenerated ones (the
 # characterization is deterministic: same inputs, same numbers, same text)
 $(T)/lib_equal.txt: $(LIBFILES)
 	@mkdir -p $(dir $@)
 	@bad=""; for l in $(notdir $(LIBFILES)); do cmp -s lib/$$l $(B)/lib/$$l || bad="$$bad $$l"; done; \
-	 if [ -z "$$bad" ]; then echo "PASS committed Liberty equals regenerated ($(LIBCORNERS))" >$@; \
+	 if [ -z "$$bad" ]; then echo "PASS committed Liberty equals regenerated ($(CORNERS))" >$@; \
 	 else echo "FAIL Liberty differs:$$bad (make update and review)" >$@; cat $@; exit 1; fi
 RESULTS += $(T)/lib_equal.txt
 
@@ -33,8 +29,8 @@ LCTCL  := tests/libcheck.tcl
 # (the three in one deck: 47 s against 34 s alone).  Group 4 has the
 # longest windows: listed first, so that make starts it first.
 LC_GROUPS := 4 3 2 1
-LC_RESIM  := $(foreach k,$(LC_GROUPS),$(foreach c,$(LIBCORNERS),$(LC)/resim_$(c)_$(k).txt))
-LC_FF     := $(foreach n,$(FLOPS),$(foreach c,$(LIBCORNERS),$(LC)/ff_$(c)_$(n).txt))
+LC_RESIM  := $(foreach k,$(LC_GROUPS),$(foreach c,$(CORNERS),$(LC)/resim_$(c)_$(k).txt))
+LC_FF     := $(foreach n,$(FLOPS),$(foreach c,$(CORNERS),$(LC)/ff_$(c)_$(n).txt))
 
 $(LC)/plan.tcl: $(LIBFILES) $(LCTCL) $(call SPEC,corners)
 	@mkdir -p $(LC)
@@ -45,8 +41,8 @@ define LC_SIM
 $(LC)/$(1)_$(2)_$(3).txt: $(LC)/plan.tcl $(foreach n,$(5),$(call STAMP,$(n))) $(LCTCL) $(call SPEC,corners) $(call SPEC,kit) $(6)
 	tclsh $(LCTCL) $(1) $(LC) $(2) $$@ $(4) >$$(basename $$@).log 2>&1 || { cat $$(basename $$@).log; exit 1; }
 endef
-$(foreach k,$(LC_GROUPS),$(foreach c,$(LIBCORNERS),$(eval $(call LC_SIM,resim,$(c),$(k),$(k)/$(words $(LC_GROUPS)),$(ARCS)))))
-$(foreach n,$(FLOPS),$(foreach c,$(LIBCORNERS),$(eval $(call LC_SIM,ff,$(c),$(n),$(LIB)__$(n),$(LIB)__$(n),$(call SPEC,limits.liberty)))))
+$(foreach k,$(LC_GROUPS),$(foreach c,$(CORNERS),$(eval $(call LC_SIM,resim,$(c),$(k),$(k)/$(words $(LC_GROUPS)),$(ARCS)))))
+$(foreach n,$(FLOPS),$(foreach c,$(CORNERS),$(eval $(call LC_SIM,ff,$(c),$(n),$(LIB)__$(n),$(LIB)__$(n),$(call SPEC,limits.liberty)))))
 
 # checks 1, 5, 6: each writes its PASS/FAIL line; gather removes a FAIL one
 # so that the next run repeats it

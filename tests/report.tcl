@@ -9,8 +9,11 @@ proc first {f} {
     return $l
 }
 proc verdict {f} { return [lindex [split [first $f] " "] 0] }
-set checks {drc_magic drc_klayout lvs tie sim_tt sim_ss xor lef views}
-set hdr {cell sites area_um2 DRC_magic DRC_klayout LVS tie sim_tt sim_ss XOR LEF views}
+source [file join [file dirname [file dirname [file normalize [info script]]]] us spec.tcl]
+# an extracted simulation per corner of the spec
+set sims [lmap c [dict keys [us::spec corners]] {string cat sim_ $c}]
+set checks [list drc_magic drc_klayout lvs tie {*}$sims xor lef views]
+set hdr [list cell sites area_um2 DRC_magic DRC_klayout LVS tie {*}$sims XOR LEF views]
 set rows [list $hdr]
 set detail {}
 set bad 0
@@ -25,7 +28,7 @@ foreach n $names {
         lappend row $v
     }
     lappend rows $row
-    foreach c {sim_tt sim_ss xor} {
+    foreach c [list {*}$sims xor] {
         set l [first [file join $t $n $c.txt]]
         if {$l ne "-"} { lappend detail [format "  %-10s %-7s %s" [string map {us_hs333__ {}} $n] $c [string range $l 5 end]] }
     }
@@ -109,7 +112,7 @@ if {[file exists $t/libcheck.txt]} {
 puts $o "Routed block (tests/cases/block, OpenROAD-flow-scripts with flow/platform/us_hs333):"
 foreach {k d} {block/route "detailed route" block/drc_magic "Magic drc(full)" block/drc_klayout "KLayout deck"
                block/lvs "netgen LVS" block/sta "OpenSTA" block/sdc "SDC vs spec" block/damage/sdc "damaged SDC"
-               block/damage/limits "missing limit"} {
+               block/damage/limits "missing limit" block/damage/edges "limit edges"} {
     set l [first $t/$k.txt]
     if {![string match "PASS*" $l]} { set bad 1 }
     puts $o [format "  %-16s %s" $d $l]

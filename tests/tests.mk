@@ -62,7 +62,7 @@ DEVCELLS := $(filter-out $(TAPN) $(LIB)__fill_%,$(NAMES)) $(FNAMES)
 $(foreach n,$(DEVCELLS),$(eval $(call TIE_TEST,$(n),$(n))))
 $(eval $(call TIE_TEST,$(TAPN),$(LIB)__inv_1))
 
-CHECKS := drc_magic drc_klayout lvs sim_tt sim_ss xor views lef
+CHECKS := drc_magic drc_klayout lvs $(addprefix sim_,$(CORNERS)) xor views lef
 RESULTS := $(foreach n,$(NAMES) $(FNAMES),$(foreach c,$(CHECKS),$(T)/$(n)/$(c).txt)) \
            $(foreach n,$(DEVCELLS) $(TAPN),$(T)/$(n)/tie.txt)
 
