@@ -119,7 +119,10 @@ update: all
 	  || cp $(B)/cells/$$n/$$n.$$e cells/$$c/; done; done
 	cp $(B)/lef/$(LIB).lef lef/
 	@mkdir -p lib; cp $(LIBFILES) lib/
-	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
+	@for m in $(MACROS); do n=$(LIB)__$$m; mkdir -p macros/$$m; for e in mag lef v spice; do \
+	  cmp -s <(grep -v '^timestamp ' $(B)/macros/$$n/$$n.$$e) <(grep -v '^timestamp ' macros/$$m/$$n.$$e 2>/dev/null) \
+	  || cp $(B)/macros/$$n/$$n.$$e macros/$$m/; done; done
+	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets regbank; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
 
 $(B)/spec/%.txt: $(SPECSRC)
 	@tclsh scripts/spec.tcl section $* $@
@@ -129,6 +132,7 @@ include tests/lib.mk
 include tests/ff.mk
 include tests/family.mk
 include tests/flow.mk
+include tests/macro.mk
 
 # the report over every check, cells and block
 $(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl us/spec.tcl $(call SPEC,corners)

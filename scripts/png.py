@@ -1,5 +1,5 @@
 # PNG of a cell's layout for the docs, made by the build into build/png/.
-# klayout -zz -r scripts/png.py -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp]
+# klayout -zz -r scripts/png.py -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp] [-rd size=WxH]
 import pya
 
 view = pya.LayoutView()
@@ -12,4 +12,8 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 800, 1000)  # noqa: F821
+try:
+    w, h = (int(v) for v in size.split('x'))  # noqa: F821
+except NameError:
+    w, h = 800, 1000  # a cell: tall and narrow
+view.save_image(png, w, h)  # noqa: F821

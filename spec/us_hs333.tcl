@@ -116,6 +116,22 @@ limits {
         max_cap_violations_max 0
         max_fanout_violations_max 0
     }
+    # the regbank macros (tests/macro.mk), besides the drc and lvs limits
+    # above: the clock tree's branches of one level equal in length as
+    # drawn (um); pins on the template's tracks (um off the nearest track);
+    # the extracted macro clocked at sim_period (ns) through the sequences
+    # named, every Q checked every cycle (limits ff settle, limits sim).
+    # The period: at ss, Q of the 64-bit macro crosses VDD/2 1.35 ns after
+    # CLK and reaches logic_hi ~1.6 ns after it (two buffer levels, the
+    # flip-flop, the longest Q wire), and Q is judged from settle x period:
+    # 8.0 ns (125 MHz) judges from 2.4 ns.  A functional check: the macro's
+    # timing is its Liberty's
+    macro {
+        tree_mismatch_max 0.000
+        pin_offtrack_max 0.000
+        sim_period 8.0
+        sim_patterns {zeros ones checker checker_inv walk1}
+    }
 }
 
 targets {

@@ -117,6 +117,23 @@ foreach {k d} {block/route "detailed route" block/drc_magic "Magic drc(full)" bl
     if {![string match "PASS*" $l]} { set bad 1 }
     puts $o [format "  %-16s %s" $d $l]
 }
+puts $o "Regbank macros (tests/macro.mk; figures in reports/regbank.txt):"
+foreach d [lsort [glob -nocomplain -type d [file join $b macros *]]] {
+    set m [file tail $d]
+    foreach {k what} {drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "netgen LVS" tree "clock tree"
+                      sim_tt "sim tt" sim_ss "sim ss" pins "pins" lef "LEF abstract" pin_damage "damaged pins/LEF" views "views"} {
+        set l [first $t/$m/$k.txt]
+        if {$l eq "-"} continue
+        if {![string match "PASS*" $l]} { set bad 1 }
+        puts $o [format "  %-22s %-15s %s" [string map {us_hs333__ {}} $m] $what [string range $l 0 160]]
+    }
+}
+foreach k {macro_badinput macro_damage/drc macro_damage/lvs macro_damage/sim} {
+    set l [first $t/$k.txt]
+    if {$l eq "-"} continue
+    if {![string match "PASS*" $l]} { set bad 1 }
+    puts $o [format "  %-22s %s" $k [string range $l 0 180]]
+}
 close $o
 file rename -force $out.tmp $out
 exit $bad

@@ -56,6 +56,17 @@ namespace eval us {
         tap_pitch   29.76
         tap_rule    {LU.2 LU.3}
         strap_w     0.48
+        macro       {
+            margin_sites  1
+            channel_sites 8
+            root_drive    4
+            col_drive     4
+            tree_step     0.96
+            slot0         0.34
+            track_pitch   0.66
+            pin_len       0.56
+            pin_step      2
+        }
     }
     variable T {}
 }

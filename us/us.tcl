@@ -8,8 +8,9 @@ namespace eval us {
     # where generated files go; the Makefile points it at build/
     variable outdir [file join $root build]
 }
-# (the Makefile's PKG lists the same files: a cell is rebuilt when one changes)
-foreach f {template paint flop cells arrange views} {
+# (the Makefile's PKG lists the first seven: a cell is rebuilt when one
+# changes; MPKG adds the macro files, which only the macros depend on)
+foreach f {template paint flop cells arrange views macro macro_views} {
     source [file join $us::dir $f.tcl]
 }
 

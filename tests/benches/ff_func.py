@@ -128,12 +128,12 @@ def pwl(points):
     return '[ ' + ' '.join('%.6g %.6g' % p for p in points) + ' ]'
 
 
-def wave(levels, vdd):
-    """levels: [(t, v01)], v01 in {0,1}; step at t with transition TEDGE."""
+def wave(levels, vdd, tedge=TEDGE):
+    """levels: [(t, v01)], v01 in {0,1}; step at t with transition tedge."""
     pts, cur = [(0.0, levels[0][1] * vdd)], levels[0][1]
     for t, v in levels[1:]:
         if v != cur:
-            pts += [(t, cur * vdd), (t + TEDGE, v * vdd)]
+            pts += [(t, cur * vdd), (t + tedge, v * vdd)]
             cur = v
     return pts
 

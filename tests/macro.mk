@@ -1,0 +1,122 @@
+# The regbank macros (issue 13): built by us::macro (us/macro.tcl) from the
+# library's cells, signed off like a cell (included by the Makefile).
+#   product:  regbank -bits 64 -cols 8 -tree h -pins met2
+#   variant:  regbank -bits 16 -cols 4 (the generator is parametric)
+MACROS := regbank_64x8 regbank_16x4
+MARGS_regbank_64x8 := regbank -bits 64 -cols 8 -tree h -pins met2
+MARGS_regbank_16x4 := regbank -bits 16 -cols 4 -tree h -pins met2
+PRODUCT := regbank_64x8
+MNAMES := $(addprefix $(LIB)__,$(MACROS))
+# what a macro depends on: the package (its own files too), the cells
+MPKG := $(PKG) us/macro.tcl us/macro_views.tcl
+MSTAMP = $(B)/macros/$(1)/.done
+MDIR   = $(B)/macros/$(1)
+margs  = $(MARGS_$(patsubst $(LIB)__%,%,$(1)))
+
+# one Magic run: plan, OpenROAD's router, paint, save, GDS, extraction,
+# LEF, Verilog, the LVS netlist and the figures
+define MACRO_RULE
+$(call MSTAMP,$(1)): $(MPKG) scripts/macro.tcl $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(B)/lef/$(LIB)_tech.tlef | check-env
+	@mkdir -p $$(dir $$@)
+	US_MACRO="$(call margs,$(1))" US_OUT=$(B) $(MAGIC) scripts/macro.tcl >$$(dir $$@)build.log 2>&1 || { tail -5 $$(dir $$@)build.log; exit 1; }
+	@touch $$@
+endef
+$(foreach m,$(MNAMES),$(eval $(call MACRO_RULE,$(m))))
+all: $(foreach m,$(MNAMES),$(call MSTAMP,$(m)))
+
+# what the pin and LEF checks read: the template, the rules, the spec
+MPINDEP := tests/macro_pins.sh tests/macro_pins.py us/template.tcl us/flop.tcl us/macro.tcl $(call SPEC,limits.macro) $(SPECPY)
+
+# 1-2: Magic DRC and extraction of the GDS as a block sees it, LVS against
+# the parameters' netlist; the KLayout deck on the same GDS
+define MACRO_TESTS
+$(T)/$(1)/drc_magic.txt $(T)/$(1)/lvs.txt &: $(call MSTAMP,$(1)) tests/macro_signoff.sh tests/strip_top.py tests/block_ext.tcl tests/lvs.sh \
+    $(foreach n,$(NAMES) $(FNAMES),$(B)/cells/$(n)/sch.spice) $(DRCSPEC) $(LVSSPEC)
+	tests/macro_signoff.sh $(1) $(call MDIR,$(1)) $(B)/gds/$(1).gds $(T)/$(1) $(B) || { cat $(T)/$(1)/drc_magic.txt $(T)/$(1)/lvs.txt; exit 1; }
+$(T)/$(1)/drc_klayout.txt: $(T)/$(1)/drc_magic.txt tests/drc_klayout.sh tests/lyrdb_count.py $(DRCSPEC)
+	tests/drc_klayout.sh --asis $$@ $(T)/$(1)/$(1).gds || { cat $$@; exit 1; }
+# the clock tree: equal branches, every flip-flop two buffers from CLK
+$(T)/$(1)/tree.txt: $(call MSTAMP,$(1)) tests/macro_tree.tcl $(MPKG) $(call SPEC,limits.macro) $(SPECTCL)
+	tclsh tests/macro_tree.tcl $(B) $(1) $$@ -- $(call margs,$(1)) || { cat $$@; exit 1; }
+# 4-5: the pins (on the met2 tracks, at the edge, width and area, the
+# layout's labels) and the LEF abstract (CLASS BLOCK, SIZE on the site
+# grid, OBS on every layer used, pins reachable); the damaged copies of
+# both (pins moved off the track by 5 nm and half a pitch, in the layout
+# and the LEF; a Q pin pulled back; abstract faults) each caught by name
+$(T)/$(1)/pins.txt: $(call MSTAMP,$(1)) $(MPINDEP)
+	US_OUT=$(B) tests/macro_pins.sh $(1) $$@ pins || { cat $$@; exit 1; }
+$(T)/$(1)/lef.txt: $(call MSTAMP,$(1)) $(MPINDEP)
+	US_OUT=$(B) tests/macro_pins.sh $(1) $$@ lef || { cat $$@; exit 1; }
+$(T)/$(1)/pin_damage.txt: $(call MSTAMP,$(1)) $(MPINDEP) tests/macro_damage.sh tests/macro_damage.py
+	US_OUT=$(B) tests/macro_damage.sh $(1) $$@ || { cat $$@; exit 1; }
+# 3: ngspice on the extraction with parasitic C at each corner of the spec:
+# zeros, ones, checkerboards and a walking one clocked through CLK, every Q
+# checked every cycle against the Verilog model (iverilog)
+$(T)/$(1)/sim_%.txt: $(call MSTAMP,$(1)) tests/macrosim.sh tests/benches/macro_sim.py tests/benches/ff_func.py $(SPECPY) \
+    $(call SPEC,limits.macro) $(call SPEC,limits.ff) $(call SPEC,limits.sim) $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,block_sdc)
+	US_OUT=$(B) tests/macrosim.sh $(1) $$* $$@ || { cat $$@; exit 1; }
+# 6: the committed views equal the regenerated ones
+$(T)/$(1)/views.txt: $(call MSTAMP,$(1)) tests/views_equal.sh
+	tests/views_equal.sh macros/$(patsubst $(LIB)__%,%,$(1)) $(call MDIR,$(1)) $(1) $$@ "mag lef v spice" || { cat $$@; exit 1; }
+endef
+$(foreach m,$(MNAMES),$(eval $(call MACRO_TESTS,$(m))))
+
+MCHECKS := drc_magic drc_klayout lvs tree pins lef pin_damage views $(addprefix sim_,$(CORNERS))
+MRESULTS := $(foreach m,$(MNAMES),$(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt))
+
+# bad parameters refused with a message naming the culprit, nothing
+# written; the small variant built as typed in Magic's console equals the
+# build's (the generator is deterministic)
+$(T)/macro_badinput.txt: $(MPKG) scripts/macro.tcl tests/macro_badinput.sh $(call MSTAMP,$(LIB)__regbank_16x4)
+	tests/macro_badinput.sh $(B) $@ || { cat $@; exit 1; }
+MRESULTS += $(T)/macro_badinput.txt
+
+# the report beside the kit and DFFRAM; the product's area per bit is the
+# figure of the spec's regbank_area target
+$(B)/reports/regbank.txt $(B)/figures/regbank.txt &: $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(T)/$(m)/tree.txt $(T)/$(m)/lvs.txt) \
+    tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(SPECTCL)
+	@mkdir -p $(B)/reports
+	tclsh tests/macro_report.tcl $(B) $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(LIB)__$(PRODUCT) $(MNAMES)
+FIGURES += $(B)/figures/regbank.txt
+
+# a picture of each macro's layout (build/png/), as wide as the macro is
+$(foreach m,$(MNAMES),$(B)/png/$(m).png): $(B)/png/%.png: $(B)/macros/%/.done scripts/png.py
+	@mkdir -p $(dir $@)
+	klayout -zz -r scripts/png.py -rd gds=$(B)/gds/$*.gds -rd png=$@ -rd size=$$(awk '/^width_um/{w=$$2} /^height_um/{h=$$2} END{printf "%dx%d", 1600, 1600*h/w+40}' $(B)/macros/$*/$*.figures) \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp >/dev/null 2>&1
+all: $(foreach m,$(MNAMES),$(B)/png/$(m).png)
+
+# damaged copies of the product (each check must fail on its own fault):
+# a met4 square 0.295 um from a supply strap (one grid step inside met4.2)
+# must be flagged by both decks and 0.300 by neither; two flip-flops' D
+# swapped in the LVS netlist must fail LVS
+MD := $(T)/macro_damage
+MPN := $(LIB)__$(PRODUCT)
+$(MD)/drc.txt: $(T)/$(MPN)/drc_klayout.txt tests/macro_damage_drc.py tests/block_ext.tcl tests/drc_klayout.sh $(DRCSPEC)
+	@mkdir -p $(MD)
+	klayout -b -r tests/macro_damage_drc.py -rd gds=$(T)/$(MPN)/$(MPN).gds -rd cell=$(MPN) -rd out=$(MD)/$(MPN) >$(MD)/damage.log 2>&1
+	@set -e; line=""; ok=1; for k in at past; do mkdir -p $(MD)/$$k; cp $(MD)/$(MPN)_$$k.gds $(MD)/$$k/$(MPN).gds; \
+	  US_GDS=$(MD)/$$k/$(MPN).gds US_TOP=$(MPN) US_DIR=$(MD)/$$k $(MAGIC) tests/block_ext.tcl >$(MD)/$$k/magic.log 2>&1; \
+	  m=$$(cut -d' ' -f1 $(MD)/$$k/drc_count.txt); \
+	  tests/drc_klayout.sh --asis $(MD)/$$k/klayout.txt $(MD)/$$k/$(MPN).gds || true; \
+	  kl=$$(sed 's/^[A-Z]* [^=]*=//; s/ .*//' $(MD)/$$k/klayout.txt); \
+	  line="$$line $$k: magic=$$m klayout=$$kl;"; \
+	  if [ $$k = at ] && { [ "$$m" != 0 ] || [ "$$kl" != 0 ]; }; then ok=0; fi; \
+	  if [ $$k = past ] && { [ "$$m" = 0 ] || [ "$$kl" = 0 ]; }; then ok=0; fi; done; \
+	 if [ $$ok = 1 ]; then echo "PASS met4 0.300 from a strap clean, 0.295 flagged by both decks:$$line" >$@; \
+	 else echo "FAIL met4 spacing one step each side:$$line" >$@; cat $@; exit 1; fi
+$(MD)/lvs.txt: $(T)/$(MPN)/lvs.txt tests/lvs.sh $(LVSSPEC)
+	@mkdir -p $(MD)
+	awk '/^Xff_0 /{$$3="D[1]"} /^Xff_1 /{$$3="D[0]"} {print}' $(T)/$(MPN)/sch.spice >$(MD)/sch_swapped.spice
+	@! cmp -s $(MD)/sch_swapped.spice $(T)/$(MPN)/sch.spice
+	tests/lvs.sh $(T)/$(MPN)/ext/$(MPN).spice $(MD)/sch_swapped.spice $(MPN) $(MD)/lvs_swapped.txt || true
+	@if grep -q ^FAIL $(MD)/lvs_swapped.txt; then echo "PASS D[0]/D[1] swapped in the netlist caught: $$(cut -c1-60 $(MD)/lvs_swapped.txt)" >$@; \
+	 else echo "FAIL D[0]/D[1] swapped not caught by LVS" >$@; cat $@; exit 1; fi
+# two Q nets of the small variant swapped: the bench must fail on them
+MSV := $(LIB)__regbank_16x4
+$(MD)/sim.txt: $(call MSTAMP,$(MSV)) tests/macrosim.sh tests/benches/macro_sim.py tests/benches/ff_func.py $(SPECPY) \
+    $(call SPEC,limits.macro) $(call SPEC,limits.ff) $(call SPEC,limits.sim) $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,block_sdc)
+	@mkdir -p $(MD)
+	US_OUT=$(B) tests/macrosim.sh $(MSV) tt $@ --damaged || { cat $@; exit 1; }
+MRESULTS += $(MD)/drc.txt $(MD)/lvs.txt $(MD)/sim.txt
+RESULTS += $(MRESULTS)

@@ -166,15 +166,59 @@ dfxtp_1 at tt and ss). Reconstruction
 of the circuits from the thesis, sizing and measured figures:
 [docs/storage_reconstruction.md](docs/storage_reconstruction.md).
 
+## The regbank macro
+
+    % us::template hs333
+    % us::macro regbank -bits 64 -cols 8 -tree h -pins met2   ;# optional: -cell dice_tspc_1 (default)
+
+`us::macro` (us/macro.tcl) checks the parameters first (bits a multiple of
+cols, rows and cols powers of two, a flip-flop of the library, tree `h`, a
+pin layer with a track grid of the template; a wrong one is an error naming
+it, and nothing is written) and builds `us_hs333__regbank_<bits>x<cols>`
+into `build/macros/<name>/`, its committed views in `macros/regbank_64x8/`
+(layout .mag, LEF, Verilog, and the netlist LVS checks it against, written
+from the parameters). The parameters are properties of the macro's cell.
+
+- **Floorplan.** `bits/cols` rows of flip-flops (odd rows mirrored, sharing
+  rails) and a clock row on top; each column is a channel of fill, a tap, the
+  flip-flop and a tap, on the site grid. Size 269.76 × 33.30 µm for 64/8.
+- **Clock.** A structural H-tree of clkbuf_4 cells, two levels for every
+  flip-flop: CLK (met2 pin, top edge) → root buffer → one buffer per column
+  → 8 flip-flops. The root's branches are met3 tracks of the clock row with
+  met2 jogs, each half its parent's span; a column's tree is met4 over the
+  column, leaves on a met3 pad of each flip-flop's CLK, pairs of rows joined
+  at their shared rail. Branches of one level are equal as drawn
+  (`tests/macro_tree.tcl` walks the segments: mismatch 0.000 µm).
+- **Pins and supplies.** D[i], Q[i] (i = column × rows + row) are met2 pins
+  on the template's met2 tracks at the bottom edge, 0.14 × 0.56 µm (met2.1,
+  met2.6); VPWR and VGND are met4 straps on the tap columns, 1.18 µm wide so
+  that a block's met5 strap lands a via4 on them; each rail has a
+  met1–met4 stack inside the tap. The macro uses li1–met4; met5 is free.
+- **Routing.** OpenROAD's detailed router joins the D/Q pins to the
+  flip-flops on the fixed placement (one thread: the same parameters give
+  the same .mag), with the tree and supplies as obstructions; Magic reads
+  its DEF back (`def read`).
+
+`make test` signs off the product and a 16-bit variant (`-bits 16 -cols 4`,
+to show the generator is parametric) like a cell (tests/macro.mk): Magic DRC
+and the kit's KLayout deck on the GDS as a block sees it, netgen LVS of that
+GDS's extraction against the parameters' netlist, ngspice on the extraction
+with parasitics at tt and ss against the Verilog model, the pins and the LEF
+abstract with damaged copies, the clock tree, bad parameters typed in
+Magic's console, and the committed views. Figures beside 64 ×
+sky130_fd_sc_hs__dfxtp_1 and DFFRAM: [reports/regbank.txt](reports/regbank.txt).
+
 ## Layout of the repository
 
     us/            the package: template.tcl (all figures), paint.tcl (painter procs),
                    cells.tcl (one generator per function), flop.tcl (column painter and
                    router of the storage cells), arrange.tcl (rows for sign-off),
                    views.tcl (LEF and Verilog writers), us.tcl (us::cell),
-                   spec.tcl (us::spec, the reader of spec/), char.tcl, char_ff.tcl,
+                   spec.tcl (us::spec, the reader of spec/), macro.tcl (us::macro),
+                   macro_views.tcl (its LEF and Verilog), char.tcl, char_ff.tcl,
                    liberty.tcl (the characterizer and the Liberty writer)
     cells/         one folder per cell: .sch .sym .mag .lef .v
+    macros/        one folder per macro: .mag .lef .v and .spice (its LVS netlist)
     scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers, spec.tcl
                    (the spec from the shell), check_env.sh (what the machine lacks)
     spec/          us_hs333.tcl: every limit and target, the corners, the block's SDC values
