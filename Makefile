@@ -122,6 +122,7 @@ update: all
 	@for m in $(MACROS); do n=$(LIB)__$$m; mkdir -p macros/$$m; for e in mag lef v spice; do \
 	  cmp -s <(grep -v '^timestamp ' $(B)/macros/$$n/$$n.$$e) <(grep -v '^timestamp ' macros/$$m/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/macros/$$n/$$n.$$e macros/$$m/; done; done
+	@for d in $(B)/docs/datasheet_*.md; do if [ -f $$d ]; then cp $$d docs/; fi; done
 	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets regbank; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
 
 $(B)/spec/%.txt: $(SPECSRC)

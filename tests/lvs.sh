@@ -22,8 +22,8 @@ fi
 netgen -batch lvs "$lay $cell" "$sch $cell" \
   "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" "$out" >"$out.log" 2>&1 || true
 final=$(sed -n 's/^Final result: *//p' "$out" 2>/dev/null | head -1)
-devs=$(grep 'Number of devices' "$out" 2>/dev/null | tail -1 | sed 's/.*Number of devices: *//; s/ *|.*//' || true)
-nets=$(grep 'Number of nets' "$out" 2>/dev/null | tail -1 | sed 's/.*Number of nets: *//; s/ *|.*//' || true)
+devs=$(grep 'Number of devices' "$out" 2>/dev/null | tail -1 | sed 's/.*Number of devices: *//; s/ *|.*//; s/ *$//' || true)
+nets=$(grep 'Number of nets' "$out" 2>/dev/null | tail -1 | sed 's/.*Number of nets: *//; s/ *|.*//; s/ *$//' || true)
 # property errors: one per mismatched property netgen lists for a matched
 # device pair (" w circuit1: .. circuit2: .."), or per device it finds no
 # property match for; its summary line alone counts as one (never zero)

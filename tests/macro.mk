@@ -71,9 +71,10 @@ $(T)/macro_badinput.txt: $(MPKG) scripts/macro.tcl tests/macro_badinput.sh $(cal
 	tests/macro_badinput.sh $(B) $@ || { cat $@; exit 1; }
 MRESULTS += $(T)/macro_badinput.txt
 
-# the report beside the kit and DFFRAM; the product's area per bit is the
-# figure of the spec's regbank_area target
-$(B)/reports/regbank.txt $(B)/figures/regbank.txt &: $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(T)/$(m)/tree.txt $(T)/$(m)/lvs.txt) \
+# the report beside the kit and DFFRAM, and the product's datasheet; the
+# product's area per bit is the figure of the spec's regbank_area target
+$(B)/reports/regbank.txt $(B)/figures/regbank.txt $(B)/docs/datasheet_$(PRODUCT).md &: \
+    $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt)) \
     tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(SPECTCL)
 	@mkdir -p $(B)/reports
 	tclsh tests/macro_report.tcl $(B) $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(LIB)__$(PRODUCT) $(MNAMES)

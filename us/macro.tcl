@@ -254,6 +254,9 @@ proc us::mc::plan {p} {
     # the leaf pad: the one nearest the flip-flop's middle for which the
     # column buffer and the root buffer fit beside each other in the clock
     # row between the column's taps
+    if {![llength [clk_pads $ff]]} {
+        error "us::macro regbank: -cell [dict get $p cell]: its CLK has no met3 pad for the tree's via3"
+    }
     set best ""
     foreach pad [lsort -command [list apply {{m a b} {
                     expr {abs([lindex $a 0] - $m) < abs([lindex $b 0] - $m) ? -1 : 1}}} [expr {$wf / 2.0}]] [clk_pads $ff]] {
@@ -404,7 +407,7 @@ proc us::mc::plan {p} {
     lappend pins [list CLK input clock metal2 {*}[pinrect $xtrk $H -1]]
     # ---- supplies: a met4 strap on every tap column (VPWR left, VGND right),
     # a stack on each rail of its net wherever it clears the clock wiring
-    set sw4 [rule via4]
+    set sw4 [rule via4]; set fed {}
     set ytop $H; set ybot [us::g [expr {$mb - $rw2}]]
     for {set c 0} {$c < $cols} {incr c} {
         foreach {net xt} [list VPWR [expr {$ml + $c * $P + $wch}] VGND [expr {$ml + $c * $P + $wch + $wt + $wf}]] {
@@ -416,9 +419,13 @@ proc us::mc::plan {p} {
                 if {($k % 2 ? "VPWR" : "VGND") ne $net} continue
                 set yr [us::g [expr {$mb + $k * $h}]]
                 set st [power_stack $net $xc $yr $H]
-                if {[clear $st $shapes]} { lappend shapes {*}$st }
+                if {[clear $st $shapes]} { lappend shapes {*}$st; dict incr fed $k }
             }
         }
+    }
+    # every rail reaches its strap somewhere, or it floats
+    for {set k 0} {$k <= $R + 1} {incr k} {
+        if {![dict exists $fed $k]} { error "us::macro regbank: rail $k has no room for a supply stack" }
     }
     # ---- D and Q pins at the bottom edge, on met2 tracks, the D pins of a
     # column about its channel, its Q pins about the flip-flops' Q
