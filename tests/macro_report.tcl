@@ -94,13 +94,14 @@ regexp {levels (\S+) for all (\d+) flip-flops, (\d+) clock buffers} $tree -> lev
 lappend d "| clock tree | H-tree of $nbuf [string map {us_hs333__ {}} [dict get $f column_buffer]], $lev buffer levels from CLK to every flip-flop |"
 lappend d "| tree layers | root to column buffers: met3 tracks of the clock row, met2 jogs; column buffer to flip-flops: met4 |"
 lappend d "| branch lengths | root [lindex [dict get $f root_branch_um] 0] µm, column [lindex [dict get $f column_branch_um] 0] µm; largest mismatch [expr {[regexp {mismatch (\S+ um)} $tree -> mm] ? $mm : {?}}] |"
-lappend d "| build | [dict get $f build_s] s (us::macro: placement, tree, OpenROAD's router, Magic) |"
 lappend d ""
 lappend d "Sign-off (\`make test\`, tests/macro.mk):"
 lappend d ""
 foreach {k what} {drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "netgen LVS" sim_tt "ngspice tt" sim_ss "ngspice ss" pins "pins" lef "LEF abstract"} {
-    set l [first [file join $build test $n $k.txt]]
-    lappend d "- $what: [string range $l 0 150]"
+    # (run times stay in reports/regbank.txt: the datasheet changes only with the macro)
+    regsub { *\(\d+ s with DRC\)} [first [file join $build test $n $k.txt]] {} l
+    regsub {; ngspice .*} $l {} l
+    lappend d "- $what: [string range $l 0 240]"
 }
 lappend d ""
 lappend d "Timing (Liberty, clock-to-Q, setup, hold, skew) is not characterized yet."

@@ -20,15 +20,14 @@ Layout picture (made by `make`, not committed): [../build/png/us_hs333__regbank_
 | clock tree | H-tree of 9 clkbuf_4, 2 buffer levels from CLK to every flip-flop |
 | tree layers | root to column buffers: met3 tracks of the clock row, met2 jogs; column buffer to flip-flops: met4 |
 | branch lengths | root 119.900 µm, column 29.605 µm; largest mismatch 0.000 um |
-| build | 401.5 s (us::macro: placement, tree, OpenROAD's router, Magic) |
 
 Sign-off (`make test`, tests/macro.mk):
 
 - Magic drc(full): PASS errors=0 (max 0)
 - KLayout deck: PASS us_hs333__regbank_64x8=0
-- netgen LVS: PASS devices=121                      nets=780                         (9 s with DRC)
-- ngspice tt: PASS tt 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 0.93 ns afte
-- ngspice ss: PASS ss 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 1.33 ns afte
+- netgen LVS: PASS devices=121 nets=780
+- ngspice tt: PASS tt 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 0.93 ns after CLK (walk1 cycle 36 Q[31])
+- ngspice ss: PASS ss 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 1.33 ns after CLK (walk1 cycle 36 Q[31])
 - pins: PASS pins: 131 pins (129 signal) 145 rects: on their tracks at the edges, width/area kept, free of OBS, equal to the layout's labelled pin shapes
 - LEF abstract: PASS lef: CLASS BLOCK, SIZE 269.760 x 33.300 = 562 sites x 10 rows, OBS over the inside on li1 met1 met2 met3 met4, pins reachable, layout inside SIZE
 
