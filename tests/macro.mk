@@ -75,7 +75,7 @@ MRESULTS += $(T)/macro_badinput.txt
 # product's area per bit is the figure of the spec's regbank_area target
 $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(B)/docs/datasheet_$(PRODUCT).md &: \
     $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt)) \
-    tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(SPECTCL)
+    tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(call SPEC,corners) $(SPECTCL)
 	@mkdir -p $(B)/reports
 	tclsh tests/macro_report.tcl $(B) $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(LIB)__$(PRODUCT) $(MNAMES)
 FIGURES += $(B)/figures/regbank.txt

@@ -3,7 +3,8 @@
 # sky130_fd_sc_hs__dfxtp_1 (SIZE from the kit's LEF) and beside DFFRAM's
 # 32x32 register file on sky130_fd_sc_hd (the spec's regbank_area target);
 # clock buffers, levels and the tree's largest branch mismatch (the tree
-# check's result); build time (us::macro) and sign-off time (DRC, LVS).
+# check's result); build time (us::macro) and sign-off times (DRC and LVS,
+# the simulation at each corner).
 # The product's area per bit is the spec's figure regbank.area_per_bit.
 #   tclsh tests/macro_report.tcl BUILD REPORT FIGURES PRODUCT NAME...
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -54,10 +55,16 @@ foreach n $names {
         [expr {[regexp {mismatch (\S+ um)} $tree -> mm] ? $mm : "?"}]]
 }
 lappend out ""
-lappend out [format "%-26s %10s %s" macro "build s" "sign-off (Magic DRC + extraction + LVS)"]
+lappend out [format "%-26s %10s %22s %s" macro "build s" "DRC+extraction+LVS s" "ngspice s, each corner"]
 foreach n $names {
     set lvs [first [file join $build test $n lvs.txt]]
-    lappend out [format "%-26s %10s %s" $n [dict get [dict get $F $n] build_s] [expr {[regexp {\((\d+ s) with DRC\)} $lvs -> t] ? $t : "?"}]]
+    set sims {}
+    foreach c [dict keys [us::spec corners]] {
+        set l [first [file join $build test $n sim_$c.txt]]
+        lappend sims "$c [expr {[regexp {ngspice (\d+) s} $l -> t] ? $t : {?}}]"
+    }
+    lappend out [format "%-26s %10s %22s %s" $n [dict get [dict get $F $n] build_s] \
+        [expr {[regexp {\((\d+) s with DRC\)} $lvs -> t] ? $t : "?"}] [join $sims {, }]]
 }
 set h [open $report.tmp w]; puts $h [join $out \n]; close $h
 file rename -force $report.tmp $report
