@@ -135,7 +135,7 @@ beyond the flip-flop router's are in `us::mc::rule`, each with its rule name.
 |---|---|---|
 | margin_sites | 1 | a site each side: the cells' nwell overhangs their edge by 0.19 µm and must stay inside the macro |
 | channel_sites | 8 (9 when the column would be odd) | fill left of each column's tap: the router's met2 way down to the pins; the column pitch is kept an even number of sites so the middle of two columns (a branch point of the root tree) is on the site grid |
-| root_drive, col_drive | 4, 4 | clkbuf drives: the root drives 8 column buffers and ~250 µm of met3; a column buffer 8 flip-flops and ~60 µm of met4 |
+| root_drive, col_drive | 4, 4 | clkbuf drives: the root drives 8 column buffers and ~400 µm of met3; a column buffer 8 flip-flops (15.5 fF of CLK each) and ~75 µm of met4 |
 | tree_step | 0.96 | each level of a column's tree stands one met4 pitch right of the last, so a level's vertical keeps met4.2 from the one below |
 | slot0 | 0.34 | height in the clock row of the column buffers' met3/via3 landing (0.38 tall, met3.2/2 from the row edge) |
 | track_pitch | 0.66 | the root tree's met3 tracks: a via2 landing (0.33) plus met3.2, so two branches of one jog never come closer than met3.2 |
