@@ -16,9 +16,9 @@ margs  = $(MARGS_$(patsubst $(LIB)__%,%,$(1)))
 # one Magic run: plan, OpenROAD's router, paint, save, GDS, extraction,
 # LEF, Verilog, the LVS netlist and the figures
 define MACRO_RULE
-$(call MSTAMP,$(1)): $(MPKG) scripts/macro.tcl $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(B)/lef/$(LIB)_tech.tlef | check-env
+$(call MSTAMP,$(1)): $(MPKG) scripts/cell.tcl $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(B)/lef/$(LIB)_tech.tlef | check-env
 	@mkdir -p $$(dir $$@)
-	US_MACRO="$(call margs,$(1))" US_OUT=$(B) $(MAGIC) scripts/macro.tcl >$$(dir $$@)build.log 2>&1 || { tail -5 $$(dir $$@)build.log; exit 1; }
+	US_MACRO="$(call margs,$(1))" US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$$(dir $$@)build.log 2>&1 || { tail -5 $$(dir $$@)build.log; exit 1; }
 	@touch $$@
 endef
 $(foreach m,$(MNAMES),$(eval $(call MACRO_RULE,$(m))))
@@ -67,7 +67,7 @@ MRESULTS := $(foreach m,$(MNAMES),$(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt))
 # bad parameters refused with a message naming the culprit, nothing
 # written; the small variant built as typed in Magic's console equals the
 # build's (the generator is deterministic)
-$(T)/macro_badinput.txt: $(MPKG) scripts/macro.tcl tests/macro_badinput.sh $(call MSTAMP,$(LIB)__regbank_16x4)
+$(T)/macro_badinput.txt: $(MPKG) tests/macro_badinput.sh $(call MSTAMP,$(LIB)__regbank_16x4)
 	tests/macro_badinput.sh $(B) $@ || { cat $@; exit 1; }
 MRESULTS += $(T)/macro_badinput.txt
 
@@ -111,7 +111,8 @@ $(MD)/lvs.txt: $(T)/$(MPN)/lvs.txt tests/lvs.sh $(LVSSPEC)
 	awk '/^Xff_0 /{$$3="D[1]"} /^Xff_1 /{$$3="D[0]"} {print}' $(T)/$(MPN)/sch.spice >$(MD)/sch_swapped.spice
 	@! cmp -s $(MD)/sch_swapped.spice $(T)/$(MPN)/sch.spice
 	tests/lvs.sh $(T)/$(MPN)/ext/$(MPN).spice $(MD)/sch_swapped.spice $(MPN) $(MD)/lvs_swapped.txt || true
-	@if grep -q ^FAIL $(MD)/lvs_swapped.txt; then echo "PASS D[0]/D[1] swapped in the netlist caught: $$(cut -c1-60 $(MD)/lvs_swapped.txt)" >$@; \
+	@# (the result's "(see <file>)" names a folder of this machine: left out)
+	@if grep -q ^FAIL $(MD)/lvs_swapped.txt; then echo "PASS D[0]/D[1] swapped in the netlist caught: $$(sed 's/ (see .*//' $(MD)/lvs_swapped.txt)" >$@; \
 	 else echo "FAIL D[0]/D[1] swapped not caught by LVS" >$@; cat $@; exit 1; fi
 # two Q nets of the small variant swapped: the bench must fail on them
 MSV := $(LIB)__regbank_16x4

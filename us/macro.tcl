@@ -80,6 +80,7 @@ proc us::regbank_check {p} {
 
 # us::macro kind -opt value ... -- check, then build into outdir/macros/<name>
 proc us::macro {kind args} {
+    variable outdir
     if {[info commands ::us::${kind}_defaults] eq ""} {
         error "us::macro: unknown macro '$kind' (known: regbank)"
     }
@@ -95,7 +96,13 @@ proc us::macro {kind args} {
     set p [${kind}_check $p]
     _check_env
     mc::need_cells $p
-    return [${kind}_build $p]
+    # (Magic's Tcl has no plain `clock`)
+    set t0 [::tcl::clock::milliseconds]
+    set name [${kind}_build $p]
+    set f [open [file join $outdir macros $name $name.figures] a]
+    puts $f "build_s [format %.1f [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]]"
+    close $f
+    return $name
 }
 
 # The cells a macro is made of must have been built (us::cell): their .mag,
@@ -768,7 +775,7 @@ proc us::regbank_build {p} {
     save $name
     mc::unpath $name.mag
     gds write [file join $outdir gds $name.gds]
-    extract_cell $name
+    extract_cell $name 0
     macro_lef $name $plan $name.lef
     macro_verilog $name $p $name.v
     mc::write_netlist $name $p $plan $name.spice

@@ -67,12 +67,14 @@ proc us::cell {fn {drive 1}} {
 }
 
 # Extract the loaded cell twice: for LVS, and with parasitic capacitance for
-# simulation.  Output in dir: <name>.lvs.spice, <name>.pex.spice.
-proc us::extract_cell {name} {
+# simulation.  Output in dir: <name>.lvs.spice, <name>.pex.spice.  A macro
+# asks for the second only (lvs 0): its LVS extracts its GDS, as a block
+# sees it (tests/macro_signoff.sh).
+proc us::extract_cell {name {lvs 1}} {
     extract path .
     extract all
     ext2spice lvs
-    ext2spice -o $name.lvs.spice
+    if {$lvs} { ext2spice -o $name.lvs.spice }
     ext2spice cthresh 0
     ext2spice -o $name.pex.spice
     ext2spice default
