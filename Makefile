@@ -8,8 +8,12 @@ B       := $(ROOT)/build
 LIB     := us_hs333
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
-# the files `package require us` loads (us/us.tcl): a cell depends on these,
-# not on the characterizer or the Liberty writer
+# the files `package require us` loads (us/us.tcl) that paint and write a
+# cell: a cell depends on these.  The package also loads the characterizer
+# and the Liberty writer (us/char.tcl and what it sources, for us::char and
+# us::cell in Magic's console); they are not listed on purpose: a
+# characterizer change re-characterizes the cells (CHARDEPS), it must not
+# rebuild them, and the batch build (scripts/cell.tcl) does not characterize
 PKG     := $(addprefix us/,us.tcl pkgIndex.tcl template.tcl paint.tcl flop.tcl cells.tcl arrange.tcl views.tcl)
 
 # function_drive of every cell of the library
@@ -40,7 +44,8 @@ LIBFILES := $(foreach c,$(CORNERS),$(call LIBOF,$(c)))
 .PHONY: all test test-run release update clean check-env charlib compare-ff
 # a check that fails leaves no result file behind, so the next run repeats it
 .DELETE_ON_ERROR:
-# cells whose Verilog carries a specify block with delays measured at tt
+# cells whose Verilog carries a specify block with delays from their tt
+# characterization
 ARCS  := $(filter $(LIB)__inv_% $(LIB)__buf_% $(LIB)__clkinv_% $(LIB)__clkbuf_%,$(NAMES))
 all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(ARCS) $(FNAMES),$(B)/cells/$(n)/.specify) \
      $(B)/lef/$(LIB).lef $(B)/lef/$(LIB)_tech.tlef $(foreach n,$(NAMES) $(FNAMES),$(B)/png/$(n).png) \
@@ -57,17 +62,12 @@ $(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl | check-env
 	US_CELL="$(call fd,$*)" US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$(dir $@)build.log 2>&1 || { tail -5 $(dir $@)build.log; exit 1; }
 	@touch $@
 
-# the specify block needs the extracted cell simulated at tt first
-$(B)/cells/%/.specify: $(B)/test/%/sim_tt.txt scripts/specify.tcl us/views.tcl
-	tclsh scripts/specify.tcl $(B)/cells/$* $* $(word 1,$(subst _, ,$(patsubst $(LIB)__%,%,$*))) $<
+# the specify block from the cell's tt characterization (us::ch::specify:
+# the arc's delay at the cin point; flip-flops: clock-to-Q, setup and hold),
+# as us::cell and us::views write it in Magic's console
+$(B)/cells/%/.specify: $(B)/char/tt/%.tbl scripts/specify.tcl us/views.tcl us/liberty.tcl us/char.tcl
+	tclsh scripts/specify.tcl $(B)/cells/$* $<
 	@touch $@
-# flip-flops: clock-to-Q, setup and hold from their tt characterization
-define FF_SPECIFY
-$(B)/cells/$(1)/.specify: $(B)/char/tt/$(1).tbl scripts/specify.tcl us/views.tcl
-	tclsh scripts/specify.tcl --ff $(B)/cells/$(1) $(1) $$(patsubst $(LIB)__%_1,%,$(1)) $$<
-	@touch $$@
-endef
-$(foreach n,$(FNAMES),$(eval $(call FF_SPECIFY,$(n))))
 
 # a picture of each layout for the docs (build/png/, not committed)
 $(B)/png/%.png: $(B)/cells/%/.done scripts/png.py
@@ -118,7 +118,7 @@ update: all
 	  cmp -s <(grep -v '^timestamp ' $(B)/cells/$$n/$$n.$$e) <(grep -v '^timestamp ' cells/$$c/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/cells/$$n/$$n.$$e cells/$$c/; done; done
 	cp $(B)/lef/$(LIB).lef lef/
-	@mkdir -p lib; cp $(LIBFILES) lib/
+	@mkdir -p lib; cp $(LIBFILES) $(MLIBFILES) lib/
 	@for m in $(MACROS); do n=$(LIB)__$$m; mkdir -p macros/$$m; for e in mag lef v spice; do \
 	  cmp -s <(grep -v '^timestamp ' $(B)/macros/$$n/$$n.$$e) <(grep -v '^timestamp ' macros/$$m/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/macros/$$n/$$n.$$e macros/$$m/; done; done

@@ -131,6 +131,20 @@ limits {
         pin_offtrack_max 0.000
         sim_period 8.0
         sim_patterns {zeros ones checker checker_inv walk1}
+        # the product's clock tree (tests/macro_skew.tcl): the largest minus
+        # the smallest arrival of CLK at its flip-flops (ns, rising), in
+        # ngspice on its extraction (the characterization's tree bench) and
+        # in OpenSTA on its netlist, our cells' Liberty and the SPEF of its
+        # wiring from the same extraction, at every corner, at the
+        # characterization's reference CLK transition.  Measured 2.9 / 3.7
+        # ps (tt / ss) in ngspice, 2.8 / 3.5 in OpenSTA: the columns' clock
+        # nets differ in capacitance (2.0-4.3 fF), not in drawn length
+        skew_max 0.005
+        # the two tools' insertion delays or skews differing by more than
+        # this fraction are flagged in the report, which says why
+        sta_diff_note 0.20
+        # the smallest change (ns) a failing case makes to a time
+        step 0.0001
     }
 }
 

@@ -570,12 +570,12 @@ proc part_det {dir} {
     file delete -force $D
     foreach c [corners] { file mkdir [file join $D char $c] }
     file link -symbolic [file join $D cells] [file join $::ROOT build cells]
-    set names {}
+    # the library's cells: those of its Liberty file (a macro's table
+    # makes a library of its own)
+    set names [regexp -all -inline {\n    cell \("([^"]+)"\)} [readfile [libfile $first]]]
+    set names [lmap {- n} $names { set n }]
     foreach c [corners] {
-        foreach f [glob -directory [file join $::ROOT build char $c] *.tbl] {
-            file copy $f [file join $D char $c]
-            if {$c eq $first} { lappend names [file rootname [file tail $f]] }
-        }
+        foreach n $names { file copy [file join $::ROOT build char $c $n.tbl] [file join $D char $c] }
     }
     file delete [file join $D char $first ${::LIB}__inv_1.tbl]
     set script "source [file join $::ROOT us template.tcl]; source [file join $::ROOT us char.tcl]

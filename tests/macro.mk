@@ -6,10 +6,13 @@ MACROS := regbank_64x8 regbank_16x4
 MARGS_regbank_64x8 := regbank -bits 64 -cols 8 -tree h -pins met2
 MARGS_regbank_16x4 := regbank -bits 16 -cols 4 -tree h -pins met2
 PRODUCT := regbank_64x8
+MPN := $(LIB)__$(PRODUCT)
 MNAMES := $(addprefix $(LIB)__,$(MACROS))
 # what a macro depends on: the package (its own files too), the cells
 MPKG := $(PKG) us/macro.tcl us/macro_views.tcl
 MSTAMP = $(B)/macros/$(1)/.done
+# the product's views (its Verilog gets a specify block from its timing)
+MVIEWSOF = $(if $(filter $(1),$(LIB)__$(PRODUCT)),$(B)/macros/$(1)/.views)
 MDIR   = $(B)/macros/$(1)
 margs  = $(MARGS_$(patsubst $(LIB)__%,%,$(1)))
 
@@ -52,11 +55,11 @@ $(T)/$(1)/pin_damage.txt: $(call MSTAMP,$(1)) $(MPINDEP) tests/macro_damage.sh t
 # 3: ngspice on the extraction with parasitic C at each corner of the spec:
 # zeros, ones, checkerboards and a walking one clocked through CLK, every Q
 # checked every cycle against the Verilog model (iverilog)
-$(T)/$(1)/sim_%.txt: $(call MSTAMP,$(1)) tests/macrosim.sh tests/benches/macro_sim.py tests/benches/ff_func.py $(SPECPY) \
+$(T)/$(1)/sim_%.txt: $(call MSTAMP,$(1)) $(call MVIEWSOF,$(1)) tests/macrosim.sh tests/benches/macro_sim.py tests/benches/ff_func.py $(SPECPY) \
     $(call SPEC,limits.macro) $(call SPEC,limits.ff) $(call SPEC,limits.sim) $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,block_sdc)
 	US_OUT=$(B) tests/macrosim.sh $(1) $$* $$@ || { cat $$@; exit 1; }
 # 6: the committed views equal the regenerated ones
-$(T)/$(1)/views.txt: $(call MSTAMP,$(1)) tests/views_equal.sh
+$(T)/$(1)/views.txt: $(call MSTAMP,$(1)) $(call MVIEWSOF,$(1)) tests/views_equal.sh
 	tests/views_equal.sh macros/$(patsubst $(LIB)__%,%,$(1)) $(call MDIR,$(1)) $(1) $$@ "mag lef v spice" || { cat $$@; exit 1; }
 endef
 $(foreach m,$(MNAMES),$(eval $(call MACRO_TESTS,$(m))))
@@ -75,6 +78,7 @@ MRESULTS += $(T)/macro_badinput.txt
 # product's area per bit is the figure of the spec's regbank_area target
 $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(B)/docs/datasheet_$(PRODUCT).md &: \
     $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt)) \
+    $(foreach c,$(CORNERS),$(B)/char/$(c)/$(MPN).tbl $(KFFB)/dfxtp_1_$(c)_timing.txt) $(T)/$(MPN)/skew.txt \
     tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(call SPEC,corners) $(SPECTCL)
 	@mkdir -p $(B)/reports
 	tclsh tests/macro_report.tcl $(B) $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(LIB)__$(PRODUCT) $(MNAMES)
@@ -92,7 +96,6 @@ all: $(foreach m,$(MNAMES),$(B)/png/$(m).png)
 # must be flagged by both decks and 0.300 by neither; two flip-flops' D
 # swapped in the LVS netlist must fail LVS
 MD := $(T)/macro_damage
-MPN := $(LIB)__$(PRODUCT)
 $(MD)/drc.txt: $(T)/$(MPN)/drc_klayout.txt tests/macro_damage_drc.py tests/block_ext.tcl tests/drc_klayout.sh $(DRCSPEC)
 	@mkdir -p $(MD)
 	klayout -b -r tests/macro_damage_drc.py -rd gds=$(T)/$(MPN)/$(MPN).gds -rd cell=$(MPN) -rd out=$(MD)/$(MPN) >$(MD)/damage.log 2>&1
@@ -122,3 +125,108 @@ $(MD)/sim.txt: $(call MSTAMP,$(MSV)) tests/macrosim.sh tests/benches/macro_sim.p
 	US_OUT=$(B) tests/macrosim.sh $(MSV) tt $@ --damaged || { cat $@; exit 1; }
 MRESULTS += $(MD)/drc.txt $(MD)/lvs.txt $(MD)/sim.txt
 RESULTS += $(MRESULTS)
+
+# ---- the product's timing views (issue 14) ----
+# its characterization at each corner, one job each (us/char_macro.tcl: the
+# extracted tree in ngspice composed with the cells' characterizations of
+# that corner), then its views through the console command, `us::views` in
+# Magic: the Liberty of each corner, the Verilog model with a specify block
+# from tt, the LEF abstract.  The variant has no timing views.
+MCHARDEPS := $(CHARDEPS) us/char_macro.tcl
+define MCHAR_RULE
+$(B)/char/$(1)/$(MPN).tbl: $(call MSTAMP,$(MPN)) $(MCHARDEPS) $(foreach n,$(NAMES) $(FNAMES),$(B)/char/$(1)/$(n).tbl)
+	tclsh scripts/char.tcl $(MPN) $(1) >/dev/null
+endef
+$(foreach c,$(CORNERS),$(eval $(call MCHAR_RULE,$(c))))
+MLIBOF = $(B)/lib/$(MPN)__$(shell tclsh scripts/spec.tcl get corners $(1) lib).lib
+MLIBFILES := $(foreach c,$(CORNERS),$(call MLIBOF,$(c)))
+MVIEWS := $(call MDIR,$(MPN))/.views
+$(MVIEWS) $(MLIBFILES) &: $(foreach c,$(CORNERS),$(B)/char/$(c)/$(MPN).tbl) $(MPKG) us/char.tcl us/char_macro.tcl us/liberty.tcl scripts/cell.tcl
+	US_VIEWS=$(MPN) US_OUT=$(B) $(MAGIC) scripts/cell.tcl >$(call MDIR,$(MPN))/views.log 2>&1 || { tail -5 $(call MDIR,$(MPN))/views.log; exit 1; }
+	@touch $(MVIEWS)
+all: $(MVIEWS)
+# the committed Liberty of the product equals the regenerated one
+$(T)/$(MPN)/lib_equal.txt: $(MLIBFILES)
+	@mkdir -p $(dir $@)
+	@bad=""; for l in $(notdir $(MLIBFILES)); do cmp -s lib/$$l $(B)/lib/$$l || bad="$$bad $$l"; done; \
+	 if [ -z "$$bad" ]; then echo "PASS committed Liberty of $(MPN) equals regenerated ($(CORNERS))" >$@; \
+	 else echo "FAIL Liberty differs:$$bad (make update and review)" >$@; cat $@; exit 1; fi
+RESULTS += $(T)/$(MPN)/lib_equal.txt
+# the product's clock skew, ngspice (its tree bench) beside OpenSTA (below),
+# against limits macro skew_max at every corner; the figures of the spec's
+# regbank_skew target
+$(T)/$(MPN)/skew.txt $(B)/figures/regbank_timing.txt &: $(foreach c,$(CORNERS),$(B)/char/$(c)/$(MPN).tbl $(T)/$(MPN)/sta_skew_$(c).txt) \
+    tests/macro_skew.tcl $(call SPEC,limits.macro) $(call SPEC,corners) $(SPECTCL)
+	tclsh tests/macro_skew.tcl $(B) $(MPN) $(T)/$(MPN)/skew.txt $(B)/figures/regbank_timing.txt || { cat $(T)/$(MPN)/skew.txt; exit 1; }
+RESULTS += $(T)/$(MPN)/skew.txt
+FIGURES += $(B)/figures/regbank_timing.txt
+# ---- end of the product's timing views ----
+
+# ---- issue 14, "Verilog and skew", OpenSTA's side (helper block: tests/macro_spef.py,
+# tests/macro_sta.sh/.tcl, tests/regbank_sta.sh/.tcl, tests/cases/regbank_sta) ----
+# each macro's structural netlist from its LVS source and the SPEF of its
+# wiring from its extraction (top-level C, coupling lumped to ground; every
+# net's total positive), then OpenSTA at each corner of the spec: the rise
+# latency at every flip-flop's CLK pin, min, max and skew
+define MACRO_STA
+$(T)/$(1)/spef.txt $(T)/$(1)/$(1)_struct.v $(T)/$(1)/$(1).spef &: $(call MSTAMP,$(1)) tests/macro_spef.py
+	python3 tests/macro_spef.py $(1) $(call MDIR,$(1)) $(B)/cells $(T)/$(1) >/dev/null || { cat $(T)/$(1)/spef.txt; exit 1; }
+$(T)/$(1)/sta_skew_%.txt: $(T)/$(1)/spef.txt $(LIBFILES) tests/macro_sta.sh tests/macro_sta.tcl us/char.tcl \
+    $(call SPEC,corners) $(call SPEC,block_sdc) $(SPECTCL)
+	US_OUT=$(B) tests/macro_sta.sh $(1) $$* $$@ || { cat $$@; exit 1; }
+endef
+$(foreach m,$(MNAMES),$(eval $(call MACRO_STA,$(m))))
+MSTA_RESULTS := $(foreach m,$(MNAMES),$(T)/$(m)/spef.txt $(foreach c,$(CORNERS),$(T)/$(m)/sta_skew_$(c).txt))
+RESULTS += $(MSTA_RESULTS)
+# the product's own Liberty (<lib>__<product>__<corner lib>.lib, the lead's)
+# read by OpenSTA with the case tests/cases/regbank_sta (buffers in and out,
+# its SDC the spec's block_sdc): in -> D and CLK -> Q -> out setup and hold
+# slack of every bit, no warning, no unconstrained path
+define MACRO_LIB_STA
+$(T)/$(MPN)/regbank_sta_$(1).txt: $(call MLIBOF,$(1)) $(call LIBOF,$(1)) $(call MSTAMP,$(MPN)) tests/regbank_sta.sh tests/regbank_sta.tcl \
+    tests/sdc_check.tcl tests/cases/regbank_sta/regbank_top.v tests/cases/regbank_sta/regbank_top.sdc \
+    $(call SPEC,corners) $(call SPEC,block_sdc) $(SPECTCL)
+	US_OUT=$(B) tests/regbank_sta.sh $(MPN) $(1) $$@ || { cat $$@; exit 1; }
+endef
+$(foreach c,$(CORNERS),$(eval $(call MACRO_LIB_STA,$(c))))
+MLIB_STA_RESULTS := $(foreach c,$(CORNERS),$(T)/$(MPN)/regbank_sta_$(c).txt)
+RESULTS += $(MLIB_STA_RESULTS)
+# ---- end of the issue-14 OpenSTA block ----
+
+# ---- issue 14, the macro's Liberty re-simulated on the whole extraction and
+# the clock-tree power (helper block: tests/benches/macro_timing.py,
+# tests/benches/macro_power.py) ----
+# one simulation job per corner: seeded picks (a Q bit and a grid point of its
+# clock-to-Q and transition tables, a D bit and a point of its setup table and
+# of its hold table) simulated on the product's extraction with a deck of its
+# own (not the characterizer's); the measured values only, judged below, so
+# that the damaged copies are judged without simulating again
+MTIME := tests/benches/macro_timing.py
+MTDEPS := $(MTIME) tests/benches/ff_func.py $(SPECPY) $(call SPEC,limits.liberty) $(call SPEC,corners) $(call SPEC,kit)
+define MTIME_SIM
+$(T)/$(MPN)/macro_timing_$(1).txt: $(call MSTAMP,$(MPN)) $(call MLIBOF,$(1)) $(MTDEPS)
+	@mkdir -p $(T)/$(MPN)
+	US_OUT=$(B) python3 $(MTIME) $(MPN) $(1) --lib $(call MLIBOF,$(1)) --out $(T)/$(MPN)/macro_timing_$(1) --result $$@ >/dev/null || { cat $$@; exit 1; }
+endef
+$(foreach c,$(CORNERS),$(eval $(call MTIME_SIM,$(c))))
+# each corner's measured values against its Liberty (limits liberty tol), and
+# damaged copies of the Liberty written from the real one (the checked
+# clock-to-Q halved, setup and hold swapped, each checked entry one step past
+# the limit on either side, which must fail, and one step inside, which must pass)
+MTPAIRS := $(foreach c,$(CORNERS),$(T)/$(MPN)/macro_timing_$(c).txt $(call MLIBOF,$(c)))
+$(T)/$(MPN)/macro_timing_judge.txt: $(MTPAIRS) $(MTIME) $(SPECPY) $(call SPEC,limits.liberty)
+	python3 $(MTIME) judge $@ $(MTPAIRS) >/dev/null || { cat $@; exit 1; }
+$(T)/$(MPN)/macro_timing_damage.txt: $(MTPAIRS) $(MTIME) $(SPECPY) $(call SPEC,limits.liberty)
+	@rm -rf $(T)/$(MPN)/macro_timing_damage
+	python3 $(MTIME) damage $@ $(T)/$(MPN)/macro_timing_damage $(MTPAIRS) >/dev/null || { cat $@; exit 1; }
+# the clock tree's, the flip-flops' and the data's power at 100/50/25/12.5 %
+# data activity (500 MHz, ff_bench.py's definitions) and the macro's leakage, tt
+MPWR_CORNER := tt
+$(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt: $(call MSTAMP,$(MPN)) tests/benches/macro_power.py tests/benches/ff_bench.py \
+    tests/benches/ff_func.py $(SPECPY) $(call SPEC,limits.sim) $(call SPEC,limits.liberty) $(call SPEC,block_sdc) \
+    $(call SPEC,corners) $(call SPEC,kit)
+	@mkdir -p $(T)/$(MPN)
+	US_OUT=$(B) python3 tests/benches/macro_power.py $(MPN) $(MPWR_CORNER) --out $(T)/$(MPN)/macro_power_$(MPWR_CORNER) --result $@ >/dev/null || { cat $@; exit 1; }
+RESULTS += $(foreach c,$(CORNERS),$(T)/$(MPN)/macro_timing_$(c).txt) $(T)/$(MPN)/macro_timing_judge.txt \
+    $(T)/$(MPN)/macro_timing_damage.txt $(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt
+# ---- end of the issue-14 re-simulation and power block ----

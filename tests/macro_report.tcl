@@ -20,6 +20,75 @@ proc readkv {f} {
     return $d
 }
 proc first {f} { set h [open $f]; gets $h ln; close $h; return $ln }
+proc readtbl {f} {
+    set h [open $f]; set txt {}
+    foreach l [split [read $h] \n] { if {![string match #* $l]} { append txt $l \n } }
+    close $h
+    return [dict create {*}$txt]
+}
+# "key value" lines of a bench result (after its first line)
+proc benchkv {f} {
+    set d {}; set h [open $f]; gets $h
+    foreach l [split [read $h] \n] { if {[llength $l] == 2} { dict set d {*}$l } }
+    close $h
+    return $d
+}
+# the largest (or smallest) entry over the bits of a per-bit table at [i j]
+proc overbits {T bus key i j {fn max}} {
+    set vs {}
+    dict for {b d} [dict get $T $bus] { lappend vs [lindex [dict get $d $key] $i $j] }
+    return [tcl::mathfunc::$fn {*}$vs]
+}
+
+# The datasheet's timing and power (issue 14): the product's Liberty at
+# each corner at the characterization's reference point, its skew in
+# ngspice and OpenSTA, clock power (its Liberty's CLK energy; the power
+# bench's split at each data activity) and leakage; beside 64 x the kit's
+# flip-flop on our benches (tests/benches/ff_bench.py on its extraction).
+proc timing_section {build n kit kita} {
+    set corners [dict keys [us::spec corners]]
+    set cq {}; set su {}; set ho {}; set sk {}; set ck {}; set ce {}; set lk {}; set kq {}; set ks {}; set kh {}; set kl {}
+    foreach c $corners {
+        set T [readtbl [file join $build char $c $n.tbl]]
+        set slews [dict get $T index_1]; set loads [dict get $T index_2]; set ci [dict get $T cons_index]
+        lassign [dict get $T ref] i j
+        set m [expr {[llength $ci] / 2}]
+        lappend cq [format "%.3f / %.3f" [overbits $T Q cell_rise $i $j] [overbits $T Q cell_fall $i $j]]
+        lappend su [format "%.3f / %.3f" [overbits $T D setup_rise $m $m] [overbits $T D setup_fall $m $m]]
+        lappend ho [format "%.3f / %.3f" [overbits $T D hold_rise $m $m] [overbits $T D hold_fall $m $m]]
+        set l [first [file join $build test $n skew.txt]]
+        set h [open [file join $build test $n skew.txt]]; set rows [split [read $h] \n]; close $h
+        set r [lsearch -inline $rows "$c *"]
+        regexp {ngspice arrival (\S+)-(\S+) ns skew (\S+) \| OpenSTA latency (\S+)-(\S+) ns skew (\S+)} $r -> a1 a2 s1 o1 o2 s2
+        lappend sk [format "%.1f / %.1f ps (insertion %.3f-%.3f / %.3f-%.3f ns)" [expr {$s1 * 1e3}] [expr {$s2 * 1e3}] $a1 $a2 $o1 $o2]
+        set C [dict get $T clk]
+        lappend ck [format "%.2f fF" [expr {1e3 * ([dict get $C rise] + [dict get $C fall]) / 2}]]
+        set e [expr {[lindex [dict get $C rise_power] $i] + [lindex [dict get $C fall_power] $i]}]
+        lappend ce [format "%.2f pJ (%.2f mW at 500 MHz)" $e [expr {$e * 0.5}]]
+        lappend lk [format "%.1f nW" [dict get $T leakage]]
+        set kt [file join $build kit ffb dfxtp_1_${c}_timing.txt]
+        if {[file exists $kt]} {
+            set K [benchkv $kt]
+            lappend kq [format "%.3f / %.3f" [expr {[dict get $K clkq_rise] / 1e3}] [expr {[dict get $K clkq_fall] / 1e3}]]
+            lappend ks [format "%.3f / %.3f" [expr {[dict get $K setup_rise] / 1e3}] [expr {[dict get $K setup_fall] / 1e3}]]
+            lappend kh [format "%.3f / %.3f" [expr {[dict get $K hold_rise] / 1e3}] [expr {[dict get $K hold_fall] / 1e3}]]
+        } else { foreach v {kq ks kh} { lappend $v "not measured" } }
+    }
+    set slew [lindex $slews $i]; set load [lindex $loads $j]; set cs [lindex $ci $m]
+    set d {}
+    lappend d "Timing and power, from the product's Liberty (\`lib/${n}__<corner>.lib\`: the extracted clock tree in ngspice composed with [string map {us_hs333__ {}} [dict get $T flop]]'s characterization, us/char_macro.tcl; proven against the whole extracted macro by tests/benches/macro_timing.py), worst bit, ns unless marked. Beside: $kit on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's."
+    lappend d ""
+    lappend d "| figure | [join [lmap c $corners {string cat "macro, " $c}] { | }] | [join [lmap c $corners {string cat "$kit, " $c}] { | }] |"
+    lappend d "|---|[string repeat ---| [expr {2 * [llength $corners]}]]"
+    lappend d "| clock-to-Q rise / fall (CLK $slew ns, Q $load pF) | [join $cq { | }] | [join $kq { | }] |"
+    lappend d "| setup, D rise / fall (CLK and D $cs ns) | [join $su { | }] | [join $ks { | }] |"
+    lappend d "| hold, D rise / fall (CLK and D $cs ns) | [join $ho { | }] | [join $kh { | }] |"
+    lappend d "| clock skew, ngspice / OpenSTA | [join $sk { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    lappend d "| CLK pin capacitance | [join $ck { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    lappend d "| clock energy per cycle, D held (CLK $slew ns) | [join $ce { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    lappend d "| leakage | [join $lk { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    return [join $d \n]
+}
 # the kit's flip-flop: its SIZE in the kit's LEF
 set kit [us::spec kit cells]__dfxtp_1
 set h [open [file join $::env(FLOW_HOME) platforms sky130hs lef sky130_fd_sc_hs_merged.lef]]
@@ -111,7 +180,7 @@ foreach {k what} {drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "ne
     lappend d "- $what: [string range $l 0 240]"
 }
 lappend d ""
-lappend d "Timing (Liberty, clock-to-Q, setup, hold, skew) is not characterized yet."
+lappend d [timing_section $build $n $kit [expr {$kita}]]
 file mkdir [file join $build docs]
 set h [open [file join $build docs datasheet_[string map {us_hs333__ {}} $n].md].tmp w]; puts $h [join $d \n]; close $h
 file rename -force [file join $build docs datasheet_[string map {us_hs333__ {}} $n].md].tmp [file join $build docs datasheet_[string map {us_hs333__ {}} $n].md]

@@ -121,14 +121,18 @@ puts $o "Regbank macros (tests/macro.mk; figures in reports/regbank.txt):"
 foreach d [lsort [glob -nocomplain -type d [file join $b macros *]]] {
     set m [file tail $d]
     foreach {k what} {drc_magic "Magic drc(full)" drc_klayout "KLayout deck" lvs "netgen LVS" tree "clock tree"
-                      sim_tt "sim tt" sim_ss "sim ss" pins "pins" lef "LEF abstract" pin_damage "damaged pins/LEF" views "views"} {
+                      sim_tt "sim tt" sim_ss "sim ss" pins "pins" lef "LEF abstract" pin_damage "damaged pins/LEF" views "views"
+                      spef "SPEF" sta_skew_tt "OpenSTA tree tt" sta_skew_ss "OpenSTA tree ss" skew "clock skew"
+                      lib_equal "Liberty" regbank_sta_tt "OpenSTA path tt" regbank_sta_ss "OpenSTA path ss"
+                      macro_timing_tt "re-sim tt" macro_timing_ss "re-sim ss" macro_timing_judge "re-sim judged"
+                      macro_timing_damage "damaged Liberty" macro_power_tt "power tt"} {
         set l [first $t/$m/$k.txt]
         if {$l eq "-"} continue
         if {![string match "PASS*" $l]} { set bad 1 }
         puts $o [format "  %-22s %-15s %s" [string map {us_hs333__ {}} $m] $what [string range $l 0 160]]
     }
 }
-foreach k {macro_badinput macro_damage/drc macro_damage/lvs macro_damage/sim} {
+foreach k {macro_badinput macro_damage/drc macro_damage/lvs macro_damage/sim console} {
     set l [first $t/$k.txt]
     if {$l eq "-"} continue
     if {![string match "PASS*" $l]} { set bad 1 }

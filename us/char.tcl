@@ -1,14 +1,18 @@
 # Characterization of the row cells (ngspice on the extracted netlist with
-# parasitic caps) and the Liberty writer.  Plain tclsh, no Magic:
+# parasitic caps) and the Liberty writer.  Part of the package (us/us.tcl
+# sources it: the commands work in Magic's console) and plain tclsh, no
+# Magic (scripts/char.tcl, scripts/specify.tcl, tests/libcheck.tcl):
 #
 #   source us/template.tcl; source us/char.tcl
 #   us::char <cell> ?-corners {tt ss}? ?-load {inv_1 x5}?
 #       -> build/char/<corner>/<lib>__<cell>.tbl  (one data file per corner)
-#   us::liberty <corner> <cell> ?<cell> ...?
+#   us::liberty ?-out FILE? <corner> <cell> ?<cell> ...?
 #       -> build/lib/<lib>__tt_025C_1v80.lib  (ss: <lib>__ss_100C_1v60.lib)
 #
 # <cell> may be given with or without the library prefix (inv_1 or
-# us_hs333__inv_1).  Files are always named with the prefix.
+# us_hs333__inv_1), or as a function that has one drive (dice_tspc means
+# dice_tspc_1).  Files are always named with the prefix.  Timing uses
+# ::tcl::clock (Magic renames Tcl's clock to orig_clock).
 #
 # One ngspice process per (cell, corner), models loaded once in it, driven
 # through a pipe (`ngspice -p`): every transient is an `alter` of the input
@@ -55,6 +59,10 @@ namespace eval us {
         # slew index for the fanout cross-check (-load)
         fanout_slew 3
         load_default {inv_1 x5}
+        # the corner whose characterization gives a cell's Verilog model its
+        # specify block (us::ch::specify; the Makefile's .specify rule reads
+        # build/char/tt)
+        specify_corner tt
         # thresholds (fraction of VDD)
         th_delay 0.5  th_lo 0.2  th_hi 0.8
         # bench timing: first edge at t_lead (ns); each edge is followed by a
@@ -85,6 +93,13 @@ namespace eval us {
         # stack-node tail: 400 nA 1 ns after CLK falls, 1.8 nA at 100 ns,
         # 0.27 nA settled (tt, extracted)
         ff_leak_hold 1000  ff_leak_digits 4
+        # macros (us/char_macro.tcl): the tree bench's step ceiling (ns;
+        # on the 16-bit macro at tt the arrival moved 0.1 ps from 2 to 5 ps,
+        # 0.4 ps at 10, 1.7 ps at 20, and the column-to-column difference
+        # less than 0.01 ps up to 10) and the time each clock level is held
+        # after its ramp (ns at tt, scaled like r_drive): the flip-flops
+        # settle well inside it
+        macro_tmax 0.010  macro_w 1.0
         # simulator options for every bench
         options {}
         # numbers written: times ns, caps pF, energies pJ, leakage nW
@@ -106,7 +121,10 @@ source [file join $us::ch::root us spec.tcl]
 if {[info commands ::us::T] eq ""} {
     source [file join $us::ch::root us template.tcl]
 }
-if {$us::T eq ""} { us::template hs333 }
+# a tclsh script that sources this file alone gets the hs333 template; in
+# the package (us/us.tcl sets us::package) the user's us::template chooses
+if {$us::T eq "" && ![info exists ::us::package]} { us::template hs333 }
+source [file join $us::ch::root us char_macro.tcl]
 
 proc us::ch::cfg {key} { dict get $::us::charcfg $key }
 proc us::ch::readfile {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
@@ -142,10 +160,43 @@ proc us::ch::fullname {cell} {
     if {[string match ${lib}__* $cell]} { return $cell }
     return ${lib}__$cell
 }
+# A cell as a user names it: inv_1, us_hs333__inv_1, or a function that has
+# one drive (dice_tspc -> us_hs333__dice_tspc_1; a function of several
+# drives is an error listing them).  The functions and their drives are
+# us/cells.tcl's: the package has them, a tclsh script gets them here when
+# it names a function.  A name with a drive is the cell's name: its build
+# files name it when they are missing (us::ch::require).
+proc us::ch::resolve {cell} {
+    set lib [::us::T lib]
+    set short $cell
+    if {[string match ${lib}__* $cell]} { set short [string range $cell [string length ${lib}__] end] }
+    if {[regexp {_[0-9]+$} $short]} { return ${lib}__$short }
+    if {![info exists ::us::functions]} { uplevel #0 [list source [file join $::us::ch::root us cells.tcl]] }
+    if {![dict exists $::us::functions $short]} {
+        error "unknown cell '$cell' (functions: [join [dict keys $::us::functions] {, }])"
+    }
+    set drives [dict keys [::us::${short}_defaults]]
+    if {[llength $drives] != 1} {
+        error "'$cell' has [llength $drives] drives ([join $drives {, }]): name one, e.g. ${short}_[lindex $drives 0]"
+    }
+    return ${lib}__${short}_[lindex $drives 0]
+}
+# the corners asked for, each one of the spec's, and the kit's models there;
+# who: the command named in the error
+proc us::ch::check_corners {who corners} {
+    if {![info exists ::env(PDK_ROOT)] || [catch {modellib} ml] || ![file isfile $ml]} {
+        error "$who: PDK_ROOT is not set or has no [us::spec kit pdk]/[us::spec kit models]"
+    }
+    if {![llength $corners]} { error "$who: no corner given" }
+    foreach c $corners {
+        if {[catch {corner $c} msg]} { error "$who: $msg" }
+    }
+    return $corners
+}
 # function and drive from the name: inv_12 -> inv 12
 proc us::ch::fn_drive {name} {
     set short [string range $name [string length [::us::T lib]__] end]
-    if {![regexp {^([a-z_]+)_(\d+)$} $short -> fn d]} {
+    if {![regexp {^([a-z][a-z0-9_]*)_(\d+)$} $short -> fn d]} {
         error "cell '$name' is not <function>_<drive>"
     }
     return [list $fn $d]
@@ -162,7 +213,7 @@ proc us::ch::require {name keys} {
         if {![file isfile [dict get $fs $k]]} { lappend miss [dict get $fs $k] }
     }
     if {[llength $miss]} {
-        error "cell '$name' has no build files: missing [join $miss {, }] (run make first)"
+        error "cell '$name' has no build files: missing [join $miss {, }] (build it first: make, or us::cell in Magic)"
     }
     return $fs
 }
@@ -267,8 +318,9 @@ proc us::ch::sp_open {dir} {
     cd $dir
     # one thread per process: make -j runs many of them side by side
     set ::env(OMP_NUM_THREADS) 1
-    set sp [open "|ngspice -p 2>ngspice.err" r+]
-    cd $here
+    # (back to the caller's folder even when ngspice does not start: in
+    # Magic's console the folder outlives the command)
+    try { set sp [open "|ngspice -p 2>ngspice.err" r+] } finally { cd $here }
     fconfigure $sp -buffering line
     set nsim {tran 0 op 0}
 }
@@ -305,10 +357,10 @@ proc us::ch::meas {cmds} {
 }
 proc us::ch::tran {tmax tstop} {
     variable nsim
-    set t0 [clock microseconds]
+    set t0 [::tcl::clock::microseconds]
     set out [sp [format "tran %.4g %.6g 0 %.4g" $tmax $tstop $tmax]]
     if {[info exists ::env(US_CHAR_PROFILE)]} {
-        puts stderr [format "tran tmax=%.3gps tstop=%.3gns %.0f ms" [expr {$tmax*1e12}] [expr {$tstop*1e9}] [expr {([clock microseconds]-$t0)/1000.0}]]
+        puts stderr [format "tran tmax=%.3gps tstop=%.3gns %.0f ms" [expr {$tmax*1e12}] [expr {$tstop*1e9}] [expr {([::tcl::clock::microseconds]-$t0)/1000.0}]]
     }
     dict incr nsim tran
 }
@@ -476,22 +528,22 @@ proc us::ch::deck_head {name corner cin} {
 
 # ------------------------------------------------------------ us::char
 proc us::char {cell args} {
-    set opts [dict create -corners {tt ss} -load [us::ch::cfg load_default]]
+    set opts [dict create -corners [dict keys [us::spec corners]] -load [us::ch::cfg load_default]]
     if {[llength $args] % 2} { error "us::char: usage: us::char <cell> ?-corners {tt ss}? ?-load {inv_1 x5}?" }
     foreach {k v} $args {
         if {![dict exists $opts $k]} { error "us::char: unknown option '$k' (known: -corners, -load)" }
         dict set opts $k $v
     }
     # validate everything before anything is written
-    if {![info exists ::env(PDK_ROOT)] || ![file isfile [us::ch::modellib]]} {
-        error "us::char: PDK_ROOT is not set or has no [us::spec kit pdk]/[us::spec kit models]"
+    set corners [us::ch::check_corners us::char [dict get $opts -corners]]
+    # a macro: its tables are composed from its tree bench and its cells'
+    # characterizations (us/char_macro.tcl)
+    if {[set m [us::ch::macro_of $cell]] ne ""} {
+        if {[catch {us::ch::macro_require $m} msg]} { error "us::char: $msg" }
+        if {[catch {us::ch::parse_load [dict get $opts -load]} msg]} { error "us::char: $msg" }
+        return [lmap c $corners { us::ch::run_macro $m $c }]
     }
-    set corners [dict get $opts -corners]
-    if {![llength $corners]} { error "us::char: no corner given" }
-    foreach c $corners {
-        if {[catch {us::ch::corner $c} msg]} { error "us::char: $msg" }
-    }
-    set name [us::ch::fullname $cell]
+    if {[catch {us::ch::resolve $cell} name]} { error "us::char: $name" }
     if {[catch {us::ch::fn_drive $name} fd]} { error "us::char: $fd" }
     if {[catch {us::ch::require $name {pex v lef}} fs]} { error "us::char: $fs" }
     if {[catch {us::ch::classify [us::ch::parse_v [dict get $fs v]]} cls]} {
@@ -523,7 +575,7 @@ proc us::ch::run {name corner fs cls sub ports ndev load} {
     set out [file join [outdir] char $corner $name.tbl]
     set rundir [file join [outdir] char $corner $name.run]
     lassign [fn_drive $name] fn drive
-    set t0 [clock milliseconds]
+    set t0 [::tcl::clock::milliseconds]
     variable nsim {tran 0 op 0}
     set T [dict create format 1 cell $name corner $corner \
                conditions [dict create lib [dict get $cin lib] vdd $vdd temp [dict get $cin temp]] \
@@ -552,7 +604,7 @@ proc us::ch::run {name corner fs cls sub ports ndev load} {
     set txt "# us::char table (Tcl dict); generated by us/char.tcl, do not edit\n"
     dict for {k v} $T { append txt "$k [list $v]\n" }
     writefile $out $txt
-    set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set dt [expr {([::tcl::clock::milliseconds] - $t0) / 1000.0}]
     set n [expr {[dict get $nsim tran] + [dict get $nsim op]}]
     writefile [file join [outdir] char $corner $name.log] \
         [format "%s %s: %d simulations (%d tran, %d op) in %.1f s\n" $name $corner $n \

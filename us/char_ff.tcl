@@ -44,12 +44,14 @@ proc us::ch::ff_ports {v} {
 }
 
 # one ff bench run.  Times in ns.  clk: list of edge-rise start times (each
-# high for W after its ramp); dpts: PWL of D as {t v01 ...} points.
+# high for W after its ramp; W may be a list, one per edge); dpts: PWL of D
+# as {t v01 ...} points.
 proc us::ch::ff_tran {vdd cslew dslew cpf clkstarts W dpts tstop tmax meas} {
     set ns 1e-9
     set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
     set pts [list 0 0]
-    foreach t $clkstarts {
+    set Ws [expr {[llength $W] > 1 ? $W : [lrepeat [llength $clkstarts] $W]}]
+    foreach t $clkstarts W $Ws {
         lappend pts [expr {$t*$ns}] 0 [expr {($t+$cr)*$ns}] $vdd \
             [expr {($t+$cr+$W)*$ns}] $vdd [expr {($t+2*$cr+$W)*$ns}] 0
     }
@@ -222,11 +224,14 @@ proc us::ch::ff_capture {b cslew dslew c W v dmode tx tmax} {
 }
 
 # bisect the setup (or hold) time for capturing v: the smallest tx whose
-# clock-to-Q is at most ff_push times the relaxed one
-proc us::ch::ff_constraint {b cslew dslew c W v mode tmax} {
+# clock-to-Q is at most ff_push times the relaxed one.  ins: a clock
+# insertion delay (ns) before this flip-flop, counted in the clock-to-Q the
+# push is judged on (a macro's CLK pin to Q, us/char_macro.tcl): the limit
+# is ff_push x (ins + relaxed) - ins; 0 for the cell alone
+proc us::ch::ff_constraint {b cslew dslew c W v mode tmax {ins 0}} {
     set ref [ff_capture $b $cslew $dslew $c $W $v ref "" $tmax]
     if {$ref eq ""} { error "[dict get $b name] [dict get $b corner]: relaxed capture of $v failed (CLK slew $cslew, D slew $dslew)" }
-    set lim [expr {[us::spec limits liberty ff_push] * $ref}]
+    set lim [expr {[us::spec limits liberty ff_push] * ($ref + $ins) - $ins}]
     set pass [expr {$W / 2.0}]
     set fail [expr {-$W / 2.0}]
     foreach {x want} [list $pass 1 $fail 0] {
@@ -244,14 +249,81 @@ proc us::ch::ff_constraint {b cslew dslew c W v mode tmax} {
     return $pass
 }
 
-proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
+# the shortest CLK pulse (50 % to 50 %, ns) of the given level, high or
+# low, with which the flip-flop still captures each value with clock-to-Q
+# at most ff_push x (ins + relaxed) - ins (ins as ff_constraint's) and
+# holds it: high, the capturing edge's high phase; low, the low phase
+# between a capture of the other value and the capturing edge.  The larger
+# over the two values, bisected to ff_bisect_tol between W and the
+# narrowest pulse the CLK ramps make (a triangle, as wide at 50 % as one
+# ramp is long): when that one passes, it is the figure (the flip-flop
+# needs no more; narrower is not tested).
+proc us::ch::ff_pulse {b cslew c W level tmax {ins 0}} {
+    set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
+    set worst $cr
+    foreach v {0 1} {
+        set ref [ff_pulse_trial $b $cslew $c $W $level $v $W $tmax]
+        if {$ref eq ""} { error "[dict get $b name] [dict get $b corner]: capture of $v with a $level phase of $W ns failed" }
+        set lim [expr {[us::spec limits liberty ff_push] * ($ref + $ins) - $ins}]
+        set cq [ff_pulse_trial $b $cslew $c $W $level $v $cr $tmax]
+        if {$cq ne "" && $cq <= $lim} continue
+        set pass $W; set fail $cr
+        while {$pass - $fail > [cfg ff_bisect_tol]} {
+            set w [expr {($pass + $fail) / 2.0}]
+            set cq [ff_pulse_trial $b $cslew $c $W $level $v $w $tmax]
+            if {$cq ne "" && $cq <= $lim} { set pass $w } else { set fail $w }
+        }
+        set worst [expr {max($worst, $pass)}]
+    }
+    return $worst
+}
+# one pulse trial: the clock-to-Q (ns) of capturing v with the tested phase
+# w ns wide at 50 %, or "" when v was not captured and held
+proc us::ch::ff_pulse_trial {b cslew c W level v w tmax} {
+    set vdd [dict get $b vdd]
+    set h [expr {[cfg th_delay] * $vdd}]
+    set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
+    set nv [expr {1 - $v}]
+    set t0 [cfg t_lead]
+    # the tested phase's flat part (its ramps count half each at 50 %; w is
+    # at least one ramp)
+    set flat [expr {$w - $cr}]
+    if {$level eq "high"} {
+        # edge 0 writes nv, D goes to v in the low phase, edge 1 (high for w)
+        set t1 [expr {$t0 + 2 * ($cr + $W)}]
+        set Ws [list $W $flat]
+        set dm [expr {$t0 + 2 * $cr + 1.5 * $W}]
+    } else {
+        # edge 0 captures nv, D goes to v half-way through its high phase,
+        # CLK low for w, edge 1
+        set t1 [expr {$t0 + 2 * $cr + $W + $flat}]
+        set Ws [list $W $W]
+        set dm [expr {$t0 + $cr + $W / 2.0}]
+    }
+    set d [dwave $cslew $nv $dm $v]
+    set tend [expr {$t1 + 2 * $cr + 2 * $W}]
+    set dir [expr {$v ? "rise" : "fall"}]
+    set td [fmt_t $t1]
+    set m [list "meas tran cq trig v(clk_m) val=$h td=$td rise=1 targ v(out_m) val=$h td=$td $dir=1" \
+               "meas tran q0 find v(out_m) at=[fmt_t [expr {$t1 - 0.001}]]" \
+               "meas tran qe find v(out_m) at=[fmt_t $tend]"]
+    set r [ff_tran $vdd $cslew $cslew $c [list $t0 $t1] $Ws $d $tend $tmax $m]
+    set tol [expr {[cfg settle_tol] * $vdd}]
+    if {![dict exists $r q0] || abs([dict get $r q0] - $nv * $vdd) > $tol} {
+        error "[dict get $b name] [dict get $b corner]: Q did not start at $nv before the $level pulse test ($w ns)"
+    }
+    if {![dict exists $r cq] || ![dict exists $r qe] || abs([dict get $r qe] - $v * $vdd) > $tol} { return "" }
+    return [expr {[dict get $r cq] * 1e9}]
+}
+
+# The flip-flop bench deck in rundir (bench.sp, .spiceinit): bench m, the
+# DUT on supply vdd_m, CLK and D from PWL sources through 0 V sense sources,
+# lumped load C_m on Q.  Returns the bench constants ff_point and
+# ff_constraint take.
+proc us::ch::ff_bench {name corner cin fs cls sub ports rundir} {
     set vdd [dict get $cin vdd]
     lassign [fn_drive $name] fn drive
     set clk [dict get $cls clk]; set dpin [dict get $cls d]; set q [dict get $cls out]
-    set slews [cfg slews]
-    set loads [dict get [cfg loads] $drive]
-    # bench m: DUT on supply vdd_m, CLK and D from PWL sources through 0 V
-    # sense sources, lumped load C_m on Q
     set deck [deck_head $name $corner $cin]
     append deck ".include \"[dict get $fs pex]\"\n"
     append deck "Vsup_m vdd_m 0 dc $vdd\n"
@@ -262,7 +334,16 @@ proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
     writefile [file join $rundir bench.sp] $deck
     writefile [file join $rundir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set rfac [expr {1.8 / $vdd * ($corner eq "tt" ? 1.0 : 1.5)}]
-    set b [dict create name $name corner $corner vdd $vdd drive $drive rfac $rfac]
+    return [dict create name $name corner $corner vdd $vdd drive $drive rfac $rfac]
+}
+
+proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
+    set vdd [dict get $cin vdd]
+    lassign [fn_drive $name] fn drive
+    set clk [dict get $cls clk]; set dpin [dict get $cls d]; set q [dict get $cls out]
+    set slews [cfg slews]
+    set loads [dict get [cfg loads] $drive]
+    set b [ff_bench $name $corner $cin $fs $cls $sub $ports $rundir]
     set tabs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
     sp_open $rundir
     try {
@@ -274,7 +355,7 @@ proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
             for {set j 0} {$j < [llength $loads]} {incr j} {
                 set c [lindex $loads $j]
                 # step ceiling: the Q transition one slew lower (first row: tau)
-                set tr_est [expr {$i ? $prevtr($j) : [cfg r_drive] * $rfac * ($c + [cfg c_self])}]
+                set tr_est [expr {$i ? $prevtr($j) : [cfg r_drive] * [dict get $b rfac] * ($c + [cfg c_self])}]
                 set tmax [expr {max([cfg ff_tmax_min], $tr_est / [cfg tmax_div])}]
                 set p [ff_point $b [lindex $slews $i] $c $tmax]
                 set prevtr($j) [expr {min([dict get $p rise_transition], [dict get $p fall_transition])}]

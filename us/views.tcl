@@ -31,8 +31,10 @@ foreach fn {msdff dice_tspc cpser} {
 }
 unset fn
 
-# Write <name>.lef and <name>.v into the current folder for the loaded cell.
-proc us::views {name {delays {}}} {
+# Write <name>.lef and <name>.v into the current folder for the loaded cell
+# (us::cell and us::views call it; us::views, in us/us.tcl, is the user's
+# command that writes every view of a cell or macro).
+proc us::write_views {name {delays {}}} {
     variable lefclass
     set fn [cellname property $name us_function]
     property LEFclass [dict get $lefclass $fn]
@@ -83,7 +85,8 @@ proc us::lef_li1_to_obs {file} {
 }
 
 # Verilog: signal ports, supply ports under USE_POWER_PINS (as the kit does),
-# and a specify block with the delays measured at tt where the cell has arcs.
+# and a specify block where the cell has arcs (us::ch::specify: from its tt
+# characterization).
 # delays: list of {from to rise fall} in ns, or of whole specify lines
 # (one element: an edge-sensitive path or a timing check, as written).
 proc us::write_verilog {name fn delays} {

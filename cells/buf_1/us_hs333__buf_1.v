@@ -19,7 +19,7 @@ module us_hs333__buf_1 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.131, 0.123);
+    (A => X) = (0.128, 0.141);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__buf_16 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.084, 0.110);
+    (A => X) = (0.117, 0.147);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__buf_2 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.117, 0.134);
+    (A => X) = (0.139, 0.164);
   endspecify
 endmodule
 `default_nettype wire

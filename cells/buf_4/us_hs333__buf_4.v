@@ -19,7 +19,7 @@ module us_hs333__buf_4 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.101, 0.127);
+    (A => X) = (0.131, 0.161);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__buf_8 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.089, 0.115);
+    (A => X) = (0.122, 0.152);
   endspecify
 endmodule
 `default_nettype wire

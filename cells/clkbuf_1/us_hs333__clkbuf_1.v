@@ -19,7 +19,7 @@ module us_hs333__clkbuf_1 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.129, 0.125);
+    (A => X) = (0.125, 0.134);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__clkbuf_16 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.094, 0.108);
+    (A => X) = (0.129, 0.146);
   endspecify
 endmodule
 `default_nettype wire

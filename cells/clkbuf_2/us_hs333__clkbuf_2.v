@@ -19,7 +19,7 @@ module us_hs333__clkbuf_2 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.112, 0.121);
+    (A => X) = (0.134, 0.149);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__clkbuf_4 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.113, 0.128);
+    (A => X) = (0.144, 0.162);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__clkbuf_8 (
 `endif
   assign X = A;
   specify
-    (A => X) = (0.100, 0.114);
+    (A => X) = (0.134, 0.151);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__clkinv_2 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.062, 0.063);
+    (A => Y) = (0.081, 0.082);
   endspecify
 endmodule
 `default_nettype wire

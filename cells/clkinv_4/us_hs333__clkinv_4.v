@@ -19,7 +19,7 @@ module us_hs333__clkinv_4 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.046, 0.047);
+    (A => Y) = (0.066, 0.066);
   endspecify
 endmodule
 `default_nettype wire

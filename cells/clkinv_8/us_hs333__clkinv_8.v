@@ -19,7 +19,7 @@ module us_hs333__clkinv_8 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.036, 0.037);
+    (A => Y) = (0.054, 0.054);
   endspecify
 endmodule
 `default_nettype wire

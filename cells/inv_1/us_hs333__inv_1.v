@@ -19,7 +19,7 @@ module us_hs333__inv_1 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.099, 0.064);
+    (A => Y) = (0.104, 0.074);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__inv_12 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.035, 0.025);
+    (A => Y) = (0.054, 0.035);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__inv_16 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.033, 0.023);
+    (A => Y) = (0.050, 0.032);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,7 +19,7 @@ module us_hs333__inv_2 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.064, 0.046);
+    (A => Y) = (0.084, 0.058);
   endspecify
 endmodule
 `default_nettype wire

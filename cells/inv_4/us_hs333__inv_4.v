@@ -19,7 +19,7 @@ module us_hs333__inv_4 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.048, 0.035);
+    (A => Y) = (0.070, 0.047);
   endspecify
 endmodule
 `default_nettype wire

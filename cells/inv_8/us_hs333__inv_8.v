@@ -19,7 +19,7 @@ module us_hs333__inv_8 (
 `endif
   assign Y = ~A;
   specify
-    (A => Y) = (0.038, 0.027);
+    (A => Y) = (0.058, 0.038);
   endspecify
 endmodule
 `default_nettype wire

@@ -19,5 +19,9 @@ module us_hs333__regbank_64x8 (
   reg [63:0] q;
   always @(posedge CLK) q <= D;
   assign Q = q;
+  specify
+    (posedge CLK *> (Q +: D)) = (0.871, 0.880);
+    $setuphold(posedge CLK, D, -0.282, 0.677);
+  endspecify
 endmodule
 `default_nettype wire

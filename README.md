@@ -46,14 +46,42 @@ refuses to tag while that list has a row.
     % lappend auto_path /path/to/this/repo/us
     % package require us
     % us::template hs333
-    % us::cell inv 1          ;# paints, saves, writes GDS, extracts, writes LEF and Verilog
-    % us::cell tap
-    % us::cell fill 4
-    % us::cell dice_tspc 1    ;# storage cells: msdff 1, dice_tspc 1, cpser 1
+    % us::cell clkbuf 8       ;# paints, labels, extracts, writes LEF/Verilog/Liberty
+    % us::char dice_tspc -corners {tt ss} -load {inv_1 x5}
+    % us::views regbank       ;# LEF abstract, Verilog with specify, Liberty from ngspice
+
+Each command returns the list of files it wrote.
+
+- `us::cell fn ?drive?` paints the cell, saves its .mag, writes its GDS,
+  extracts it (.lvs.spice, .pex.spice), writes its LEF and Verilog, then
+  characterizes it at the spec's corners (`us::char`, the load being
+  `inv_1 x5`, which must be built first unless it is the cell itself) and
+  writes a Liberty file per corner into its folder
+  (`build/cells/<name>/<name>__tt_025C_1v80.lib`) and the specify block of
+  its Verilog from the tt characterization.  Storage cells: `msdff 1`,
+  `dice_tspc 1`, `cpser 1`; also `tap`, `fill 4`, ...  The Makefile's batch
+  build (scripts/cell.tcl) sets `us::cell_liberty 0`: it characterizes in
+  make jobs of its own.
+- `us::char cell ?-corners {tt ss}? ?-load {inv_1 x5}?` characterizes a
+  built cell in ngspice into one table per corner
+  (`build/char/<corner>/<name>.tbl`); the cell is `dice_tspc_1`,
+  `us_hs333__dice_tspc_1`, or a function with one drive (`dice_tspc`).
+  `us::liberty ?-out FILE? corner cell ...` writes Liberty from the tables.
+- `us::views NAME ?-corners {tt ss}?` writes every view of a built cell
+  (`inv_1`, or a function with one drive) or macro (`regbank_64x8`, or the
+  kind `regbank`: the macro of `us::regbank_defaults`): for a cell its LEF,
+  its Verilog with the specify block and its Liberty file per corner, a
+  corner's table reused when it is newer than the cell's .pex.spice; for a
+  macro, its views by `us::macro_views`.
 
 Output goes to `build/` of the repository (`set us::outdir DIR` to change it).
-An unknown template, cell or drive is refused with an error before anything is
-written (`us::cell inv 3` → `us::cell: inv has no drive '3' (drives: 1)`).
+Bad input is refused with an error naming it before anything is written:
+an unknown template, cell, macro or drive (`us::cell inv 3` →
+`us::cell: inv has no drive '3' (drives: 1, 2, 4, 8, 12, 16)`), a corner
+the spec has no models for (`us::char inv_1 -corners nocorner` →
+`us::char: unknown corner 'nocorner' (known: tt, ss)`), a malformed `-load`,
+a cell or macro not yet built.  `tests/console.sh` types the three commands
+and the bad input into Magic's console in `make test`.
 
 ## Cells
 
@@ -215,7 +243,7 @@ sky130_fd_sc_hs__dfxtp_1 and DFFRAM: [reports/regbank.txt](reports/regbank.txt).
     us/            the package: template.tcl (all figures), paint.tcl (painter procs),
                    cells.tcl (one generator per function), flop.tcl (column painter and
                    router of the storage cells), arrange.tcl (rows for sign-off),
-                   views.tcl (LEF and Verilog writers), us.tcl (us::cell),
+                   views.tcl (LEF and Verilog writers), us.tcl (us::cell, us::views),
                    spec.tcl (us::spec, the reader of spec/), macro.tcl (us::macro),
                    macro_views.tcl (its LEF and Verilog), char.tcl, char_ff.tcl,
                    liberty.tcl (the characterizer and the Liberty writer)

@@ -31,4 +31,14 @@ Sign-off (`make test`, tests/macro.mk):
 - pins: PASS pins: 131 pins (129 signal) 145 rects: on their tracks at the edges, width/area kept, free of OBS, equal to the layout's labelled pin shapes
 - LEF abstract: PASS lef: CLASS BLOCK, SIZE 269.760 x 33.300 = 562 sites x 10 rows, OBS over the inside on li1 met1 met2 met3 met4, pins reachable, layout inside SIZE
 
-Timing (Liberty, clock-to-Q, setup, hold, skew) is not characterized yet.
+Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corner>.lib`: the extracted clock tree in ngspice composed with dice_tspc_1's characterization, us/char_macro.tcl; proven against the whole extracted macro by tests/benches/macro_timing.py), worst bit, ns unless marked. Beside: sky130_fd_sc_hs__dfxtp_1 on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's.
+
+| figure | macro, tt | macro, ss | sky130_fd_sc_hs__dfxtp_1, tt | sky130_fd_sc_hs__dfxtp_1, ss |
+|---|---|---|---|---|
+| clock-to-Q rise / fall (CLK 0.15 ns, Q 0.007 pF) | 0.871 / 0.880 | 1.253 / 1.261 | 0.215 / 0.221 | 0.305 / 0.329 |
+| setup, D rise / fall (CLK and D 0.35 ns) | -0.542 / -0.282 | -0.727 / -0.408 | 0.044 / 0.100 | 0.088 / 0.176 |
+| hold, D rise / fall (CLK and D 0.35 ns) | 0.677 / 0.318 | 0.922 / 0.454 | -0.057 / -0.027 | -0.081 / -0.047 |
+| clock skew, ngspice / OpenSTA | 2.9 / 2.8 ps (insertion 0.472-0.475 / 0.469-0.472 ns) | 3.7 / 3.5 ps (insertion 0.644-0.648 / 0.638-0.641 ns) | - | - |
+| CLK pin capacitance | 2.83 fF | 2.80 fF | - | - |
+| clock energy per cycle, D held (CLK 0.15 ns) | 7.52 pJ (3.76 mW at 500 MHz) | 5.91 pJ (2.96 mW at 500 MHz) | - | - |
+| leakage | 116.0 nW | 534.4 nW | - | - |
