@@ -79,6 +79,7 @@ MRESULTS += $(T)/macro_badinput.txt
 $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(B)/docs/datasheet_$(PRODUCT).md &: \
     $(foreach m,$(MNAMES),$(call MSTAMP,$(m)) $(foreach c,$(MCHECKS),$(T)/$(m)/$(c).txt)) \
     $(foreach c,$(CORNERS),$(B)/char/$(c)/$(MPN).tbl $(KFFB)/dfxtp_1_$(c)_timing.txt) $(T)/$(MPN)/skew.txt \
+    $(T)/$(MPN)/macro_power_tt.txt $(KFFB)/dfxtp_1_tt_power.txt \
     tests/macro_report.tcl $(call SPEC,targets) $(call SPEC,kit) $(call SPEC,corners) $(SPECTCL)
 	@mkdir -p $(B)/reports
 	tclsh tests/macro_report.tcl $(B) $(B)/reports/regbank.txt $(B)/figures/regbank.txt $(LIB)__$(PRODUCT) $(MNAMES)

@@ -47,7 +47,7 @@ proc overbits {T bus key i j {fn max}} {
 # flip-flop on our benches (tests/benches/ff_bench.py on its extraction).
 proc timing_section {build n kit kita} {
     set corners [dict keys [us::spec corners]]
-    set cq {}; set su {}; set ho {}; set sk {}; set ck {}; set ce {}; set lk {}; set kq {}; set ks {}; set kh {}; set kl {}
+    set cq {}; set su {}; set ho {}; set sk {}; set ck {}; set ce {}; set lk {}; set kq {}; set ks {}; set kh {}; set mp {}
     foreach c $corners {
         set T [readtbl [file join $build char $c $n.tbl]]
         set slews [dict get $T index_1]; set loads [dict get $T index_2]; set ci [dict get $T cons_index]
@@ -66,6 +66,7 @@ proc timing_section {build n kit kita} {
         set e [expr {[lindex [dict get $C rise_power] $i] + [lindex [dict get $C fall_power] $i]}]
         lappend ce [format "%.2f pJ (%.2f mW at 500 MHz)" $e [expr {$e * 0.5}]]
         lappend lk [format "%.1f nW" [dict get $T leakage]]
+        lappend mp [format "%.3f / %.3f" [dict get $C min_pulse_width_high] [dict get $C min_pulse_width_low]]
         set kt [file join $build kit ffb dfxtp_1_${c}_timing.txt]
         if {[file exists $kt]} {
             set K [benchkv $kt]
@@ -86,7 +87,47 @@ proc timing_section {build n kit kita} {
     lappend d "| clock skew, ngspice / OpenSTA | [join $sk { | }] | [join [lmap c $corners {string cat -}] { | }] |"
     lappend d "| CLK pin capacitance | [join $ck { | }] | [join [lmap c $corners {string cat -}] { | }] |"
     lappend d "| clock energy per cycle, D held (CLK $slew ns) | [join $ce { | }] | [join [lmap c $corners {string cat -}] { | }] |"
-    lappend d "| leakage | [join $lk { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    lappend d "| CLK min pulse width high / low (CLK $slew ns) | [join $mp { | }] | [join [lmap c $corners {string cat -}] { | }] |"
+    # the kit's leakage: its Liberty (tt only in the flow's platform)
+    set kl [lmap c $corners { string cat - }]
+    set klib [file join $::env(FLOW_HOME) platforms sky130hs lib [us::spec kit cells]__[us::spec corners tt lib].lib]
+    set h [open $klib]; set ktxt [read $h]; close $h
+    set k0 [string first "cell (\"$kit\")" $ktxt]
+    set k1 [string first "pin (" $ktxt $k0]
+    if {$k0 >= 0 && [regexp {cell_leakage_power\s*:\s*([0-9.eE+-]+)} [string range $ktxt $k0 $k1] -> kleak]} {
+        lset kl [lsearch $corners tt] [format "%.4g nW (x 64: %.1f nW; kit Liberty)" $kleak [expr {64 * $kleak}]]
+    }
+    lappend d "| leakage | [join $lk { | }] | [join $kl { | }] |"
+    # the power bench (tests/benches/macro_power.py): clock tree, flip-flops
+    # and data at each data activity, and 64 x the kit's flip-flop on its bench
+    set pf [file join $build test $n macro_power_tt.txt]
+    set kp [file join $build kit ffb dfxtp_1_tt_power.txt]
+    if {[file exists $pf]} {
+        set h [open $pf]; set pl [split [read $h] \n]; close $h
+        set kit64 {}
+        if {[file exists $kp]} {
+            set h [open $kp]
+            foreach l [split [read $h] \n] {
+                if {[regexp {^activity ([0-9.]+) %:.*total ([0-9.]+) uW, ([0-9.]+) fJ per cycle} $l -> a u e]} { dict set kit64 $a [list [expr {64 * $u}] [expr {64 * $e / 1e3}]] }
+            }
+            close $h
+        }
+        lappend d ""
+        lappend d "Power at tt, 500 MHz (tests/benches/macro_power.py on the whole extracted macro: the clock buffers on a supply of their own; energy per cycle, pJ, and power): beside 64 x $kit on its power bench (tests/benches/ff_bench.py: no clock tree)."
+        lappend d ""
+        lappend d "| data activity | clock tree | flip-flops | data | macro total | 64 x $kit |"
+        lappend d "|---|---|---|---|---|---|"
+        foreach l $pl {
+            if {[regexp {^activity\s+([0-9.]+) %: clock tree (\S+) pJ \((\S+) uW\), flip-flops (\S+) pJ \((\S+) uW\), data (\S+) pJ \((\S+) uW\).*total (\S+) pJ per cycle, (\S+) uW} $l -> a et pt ef pff ed pd etot ptot]} {
+                set k [expr {[dict exists $kit64 $a] ? [format "%.2f pJ, %.0f uW" [lindex [dict get $kit64 $a] 1] [lindex [dict get $kit64 $a] 0]] : "-"}]
+                lappend d "| $a % | $et pJ, $pt uW | $ef pJ, $pff uW | $ed pJ, $pd uW | $etot pJ, $ptot uW | $k |"
+            }
+            if {[regexp {^leakage .*mean ([0-9.]+) nW} $l -> lm]} { set plk $lm }
+        }
+        if {[info exists plk]} { lappend d "" "Leakage on the same bench (CLK low, settled): $plk nW (the Liberty's, composed from the cells': [lindex $lk 0])." }
+    }
+    lappend d ""
+    lappend d "Clock skew: the tree's branches are equal as drawn; what differs between columns is the capacitance the extraction gives each column's clock net (2.0-4.3 fF, coupling included), so all flip-flops of a column see one arrival and the skew is the columns' spread. OpenSTA (our cells' Liberty, the SPEF of the same extraction) and ngspice agree on the insertion delay within about 1 %."
     return [join $d \n]
 }
 # the kit's flip-flop: its SIZE in the kit's LEF

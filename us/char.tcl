@@ -100,6 +100,13 @@ namespace eval us {
         # after its ramp (ns at tt, scaled like r_drive): the flip-flops
         # settle well inside it
         macro_tmax 0.010  macro_w 1.0
+        # the recorded clock edge the flip-flop benches draw: from its last
+        # point within macro_edge_tol (x VDD) of its start level to its first
+        # within it of its end level, resampled to macro_edge_pts points
+        # (16 and 32 moved the 16-bit macro's clock-to-Q by 0.1 %; an ideal
+        # ramp of the same 20-80 % time was 3-7 % fast against the whole
+        # macro: the buffer's edge has a slow top)
+        macro_edge_tol 0.002  macro_edge_pts 16
         # simulator options for every bench
         options {}
         # numbers written: times ns, caps pF, energies pJ, leakage nW

@@ -43,17 +43,36 @@ proc us::ch::ff_ports {v} {
     return [list kind ff clk $clk d $d out [lindex $outs 0]]
 }
 
+# The clock edges a macro's flip-flops see (us/char_macro.tcl): when set, a
+# dict {rise {dt f ...} fall {dt f ...}}, each edge as simulated at the
+# flip-flops' CLK pins in the macro (dt ns from its 50 % crossing, f its
+# level / VDD), which ff_tran draws in place of the linear CLK ramps, each
+# with its 50 % crossing where the ramp's is.  Empty: ramps (a cell alone).
+namespace eval us::ch { variable clkshape {} }
+
 # one ff bench run.  Times in ns.  clk: list of edge-rise start times (each
 # high for W after its ramp; W may be a list, one per edge); dpts: PWL of D
 # as {t v01 ...} points.
 proc us::ch::ff_tran {vdd cslew dslew cpf clkstarts W dpts tstop tmax meas} {
+    variable clkshape
     set ns 1e-9
     set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
     set pts [list 0 0]
     set Ws [expr {[llength $W] > 1 ? $W : [lrepeat [llength $clkstarts] $W]}]
     foreach t $clkstarts W $Ws {
-        lappend pts [expr {$t*$ns}] 0 [expr {($t+$cr)*$ns}] $vdd \
-            [expr {($t+$cr+$W)*$ns}] $vdd [expr {($t+2*$cr+$W)*$ns}] 0
+        if {![llength $clkshape]} {
+            lappend pts [expr {$t*$ns}] 0 [expr {($t+$cr)*$ns}] $vdd \
+                [expr {($t+$cr+$W)*$ns}] $vdd [expr {($t+2*$cr+$W)*$ns}] 0
+            continue
+        }
+        # the recorded edges about the ramps' 50 % times; a point not after
+        # the one before it is dropped (the first edge's foot, at 0)
+        foreach {m e} [list [expr {$t + $cr / 2}] rise [expr {$t + 1.5 * $cr + $W}] fall] {
+            foreach {dt f} [dict get $clkshape $e] {
+                set x [expr {($m + $dt) * $ns}]
+                if {$x > [lindex $pts end-1]} { lappend pts $x [expr {$f * $vdd}] }
+            }
+        }
     }
     sp "alter @vclk_m\[pwl\] = \[ [pwl $pts] \]"
     set dp {}

@@ -9,27 +9,32 @@
 #     ngspice, D held (a checkerboard), one CLK pulse per CLK transition of
 #     the index (and one before them that writes every flip-flop): at every
 #     flip-flop's CLK pin the arrival (50 % CLK pin to 50 % there, rising and
-#     falling) and the transition (20-80 %); the energy drawn from VPWR over
-#     each half of the pulse (the CLK pin's internal power: tree and
-#     flip-flops, Q held); the charge from the CLK source over each edge at
-#     the cin point's transition / VDD (CLK pin capacitance).
+#     falling) and the transition (20-80 %); the clock waveform at the
+#     median column's flip-flops (its edges, us::ch::edge_shape); the energy
+#     drawn from VPWR over each half of the pulse (the CLK pin's internal
+#     power: tree and flip-flops, Q held); the charge from the CLK source
+#     over each edge at the cin point's transition / VDD (CLK pin
+#     capacitance).
 #  2. each Q[b]: clock-to-Q = the arrival at flip-flop b + the flip-flop's
-#     own clock-to-Q table (its characterization at this corner) at the
-#     transition it sees and the load on its Q: the Q pin's load plus Q[b]'s
-#     wire (the extraction's capacitance on that net: ground and coupling,
-#     no resistance, so the wire adds no delay of its own); Q transition and
-#     internal power the same way (internal power + 0.5 Cwire VDD^2: the wire
-#     is inside the macro, the tool only adds its pin load).
+#     clock-to-Q on its own bench (us/char_ff.tcl's ff_point) driven by the
+#     recorded edges of that CLK transition (us::ch::clkshape), its Q loaded
+#     by the table's load plus the median Q wire (the extraction's
+#     capacitance on that net: ground and coupling, no resistance, so the
+#     wire adds no delay of its own); bit b's own wire and transition are
+#     added as the difference of the flip-flop's table entries at b's and
+#     at the median's.  Q transition and internal power the same way
+#     (internal power + 0.5 Cwire VDD^2: the wire is inside the macro, the
+#     tool only adds its pin load).
 #  3. setup and hold of each D[b] by the thesis's definition applied at the
 #     macro's pins: the data edge moves toward the CLK pin's edge until the
 #     macro's clock-to-Q (arrival + the flip-flop's) has grown to ff_push
-#     times its relaxed value.  The flip-flop's bench (us/char_ff.tcl)
-#     bisects it with the arrival counted in (ff_constraint's ins), its CLK
-#     ramp the transition measured at the flip-flop, its Q load the
-#     constraint load plus the median Q wire; setup(D[b]) = t - arrival_b,
-#     hold(D[b]) = t + arrival_b.  One bisection serves every bit: the tree
-#     is balanced, and the spread of arrivals times (ff_push - 1) must stay
-#     under the bisection's resolution (checked; an error otherwise).
+#     times its relaxed value.  The flip-flop's bench bisects it with the
+#     arrival counted in (ff_constraint's ins), its CLK the recorded edges,
+#     its Q load the constraint load plus the median Q wire; setup(D[b]) =
+#     t - arrival_b, hold(D[b]) = t + arrival_b.  One bisection serves every
+#     bit: the tree is balanced, and the spread of arrivals times (ff_push -
+#     1) must stay under the bisection's resolution (checked; an error
+#     otherwise).  The shortest CLK pulses the same way, on ramps.
 #  4. D[b] capacitance = the flip-flop's D + D[b]'s wire; D internal power =
 #     the flip-flop's; leakage = the sum over the macro's instances of each
 #     cell's characterized leakage (flip-flops: the mean of their states;
@@ -215,8 +220,19 @@ proc us::ch::macro_tree {name corner cin P ffcell rundir} {
             incr k
         }
         set r [meas $m]
+        # the clock waveform at the flip-flops of the median column (by its
+        # arrival at the reference transition): the edges the flip-flop
+        # benches draw (us::ch::clkshape)
+        set kc [expr {[lindex [cfg cin_point] 0] + 1}]
+        set js [lsort -real -index 1 [lmap j [iota [dict size $nodes]] { list $j [dict get $r ir${j}_$kc] }]]
+        set ref [lindex [dict keys $nodes] [lindex $js [expr {[llength $js] / 2}] 0]]
+        sp "wrdata clkwave.txt v(xdut.$ref)"
         sp "destroy all"
     } finally { sp_close }
+    set wave {}
+    foreach l [split [readfile [file join $rundir clkwave.txt]] \n] {
+        if {[llength $l] >= 2} { lappend wave [expr {[lindex $l 0] / $ns}] [expr {[lindex $l 1] / $vdd}] }
+    }
     # every measurement present; every clock node past the transition's
     # upper threshold before CLK falls (the rising edge complete: else the
     # window is too short for the falling one)
@@ -241,6 +257,13 @@ proc us::ch::macro_tree {name corner cin P ffcell rundir} {
         incr j
     }
     set ks [lrange [iota [llength $tk]] 1 end]
+    # each pulse's edges: rise between the CLK pin's rise and fall starts,
+    # fall from there to the next pulse (or the end)
+    dict set out shapes [lmap k $ks {
+        set t0 [lindex $tk $k]; set t1 [lindex $fk $k]
+        set t2 [expr {$k + 1 < [llength $tk] ? [lindex $tk $k+1] : $tend}]
+        dict create rise [edge_shape $wave $t0 $t1 rise] fall [edge_shape $wave $t1 $t2 fall]
+    }]
     # energies (pJ) drawn from VPWR (i < 0 when delivered); CLK charge (pC)
     dict set out e_hi [lmap k $ks { expr {-$vdd * [dict get $r ehi$k] * 1e12} }]
     dict set out e_lo [lmap k $ks { expr {-$vdd * [dict get $r elo$k] * 1e12} }]
@@ -248,6 +271,44 @@ proc us::ch::macro_tree {name corner cin P ffcell rundir} {
     dict set out cin_r [expr {abs([dict get $r qhi$kc]) / $vdd * 1e12}]
     dict set out cin_f [expr {abs([dict get $r qlo$kc]) / $vdd * 1e12}]
     dict set out vhigh_min $vmin
+    return $out
+}
+# One edge of a recorded waveform {t f ...} (ns, level / VDD) inside
+# [ta, tb]: from its last point still at its start level to its first at
+# its end level (within macro_edge_tol), resampled to macro_edge_pts points
+# evenly in time, as {dt f ...} with dt from its 50 % crossing.
+proc us::ch::edge_shape {wave ta tb dir} {
+    set seg {}
+    foreach {t f} $wave { if {$t >= $ta && $t <= $tb} { lappend seg $t $f } }
+    set f0 [lindex $seg 1]; set f1 [lindex $seg end]
+    set tol [cfg macro_edge_tol]
+    set a 0; set z [expr {[llength $seg] - 2}]
+    for {set i 0} {$i < [llength $seg]} {incr i 2} {
+        if {abs([lindex $seg $i+1] - $f0) <= $tol} { set a $i }
+        if {abs([lindex $seg $i+1] - $f1) <= $tol} { set z $i; break }
+    }
+    set seg [lrange $seg $a [expr {$z + 1}]]
+    # dt from the crossing the arrivals are measured at
+    set mid [cfg th_delay]
+    set t50 ""
+    for {set i 2} {$i < [llength $seg]} {incr i 2} {
+        lassign [lrange $seg $i-2 $i+1] ta fa tb fb
+        if {($fa - $mid) * ($fb - $mid) <= 0 && $fa != $fb} {
+            set t50 [expr {$ta + ($mid - $fa) * ($tb - $ta) / ($fb - $fa)}]
+            break
+        }
+    }
+    if {$t50 eq ""} { error "us::char: no $dir edge in the recorded clock between $ta and $tb ns" }
+    set n [cfg macro_edge_pts]
+    set ts [lindex $seg 0]; set te [lindex $seg end-1]
+    set out {}; set i 0
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$ts + ($te - $ts) * $k / ($n - 1.0)}]
+        while {$i < [llength $seg] - 4 && [lindex $seg $i+2] < $x} { incr i 2 }
+        lassign [lrange $seg $i $i+3] ta fa tb fb
+        set f [expr {$tb > $ta ? $fa + ($fb - $fa) * ($x - $ta) / ($tb - $ta) : $fb}]
+        lappend out [format %.5f [expr {$x - $t50}]] [format %.5f $f]
+    }
     return $out
 }
 proc us::ch::iota {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
@@ -293,34 +354,13 @@ proc us::ch::run_macro {name corner} {
         }
     }
     if {[array size arr] != $nb} { error "$name: [array size arr] flip-flops on the tree, $nb bits" }
-    # 2. clock-to-Q, Q transition and internal power per bit
-    set i1 [dict get $FT index_1]; set i2 $loads
-    set Q {}
-    for {set b 0} {$b < $nb} {incr b} {
-        set cw [wirecap $P Q\[$b\]]
-        set d $arr($b)
-        set tabs {}
-        foreach {t edge} {cell_rise r cell_fall r rise_transition r fall_transition r rise_power r fall_power r} {
-            set rows {}
-            foreach ins [dict get $d ins_$edge] tr [dict get $d tr_$edge] {
-                set row {}
-                foreach c $loads {
-                    set v [interp $i1 $i2 [dict get $FT $t] $tr [expr {$c + $cw}]]
-                    if {$t in {cell_rise cell_fall}} { set v [expr {$v + $ins}] }
-                    if {$t in {rise_power fall_power}} { set v [expr {$v + 0.5 * $cw * $vdd * $vdd}] }
-                    lappend row [num $v]
-                }
-                lappend rows $row
-            }
-            dict set tabs $t $rows
-        }
-        dict set tabs wire [num $cw]
-        dict set Q $b $tabs
-    }
-    # 3. setup and hold: one flip-flop bisection per grid point with the
-    # median arrival, transition and Q wire; the spread must stay inside
-    # the bisection's resolution
+    # the flip-flop's bench, driven by the clock edges recorded in the
+    # macro (us::ch::clkshape): clock-to-Q, setup and hold; its Q loaded
+    # with the table's load plus the median Q wire, and each bit's own wire
+    # and transition added from the flip-flop's tables (the difference
+    # between its entries at the bit's and at the median's)
     set push [us::spec limits liberty ff_push]
+    set i1 [dict get $FT index_1]; set i2 $loads
     set ci [dict get $FT cons_index]
     set cidx [lmap s $ci { lsearch -exact -real $slews $s }]
     set cload [dict get $FT cons_load]
@@ -331,44 +371,90 @@ proc us::ch::run_macro {name corner} {
     file mkdir $frun
     set bench [ff_bench $ffcell $corner $cin [require $ffcell {pex v}] $fcls $fsub $fports $frun]
     foreach key {setup_rise setup_fall hold_rise hold_fall} { set cons($key) {} }
+    set tabs {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+    variable clkshape
     sp_open $frun
     try {
         sp "source bench.sp"
+        # 2. the grid at the median clock: per CLK transition of the index
+        # (its recorded edges), per Q load
+        for {set i 0} {$i < [llength $slews]} {incr i} {
+            set clkshape [lindex [dict get $tree shapes] $i]
+            set trm($i) [median [lmap b [iota $nb] { lindex [dict get $arr($b) tr_r] $i }]]
+            for {set j 0} {$j < [llength $loads]} {incr j} {
+                set c [expr {[lindex $loads $j] + $cwq}]
+                set tr_est [expr {$i ? min($G(rise_transition,[expr {$i-1}],$j), $G(fall_transition,[expr {$i-1}],$j)) : [cfg r_drive] * [dict get $bench rfac] * ($c + [cfg c_self])}]
+                set p [ff_point $bench $trm($i) $c [expr {max([cfg ff_tmax_min], $tr_est / [cfg tmax_div])}]]
+                foreach t $tabs { set G($t,$i,$j) [dict get $p $t] }
+            }
+        }
+        # 3. setup and hold: one flip-flop bisection per grid point with the
+        # median arrival, transition and Q wire; the spread of arrivals
+        # must stay inside the bisection's resolution
         foreach ic $cidx {
+            set clkshape [lindex [dict get $tree shapes] $ic]
             set ins [lmap b [iota $nb] { lindex [dict get $arr($b) ins_r] $ic }]
-            set trs [lmap b [iota $nb] { lindex [dict get $arr($b) tr_r] $ic }]
             set spread [expr {([tcl::mathfunc::max {*}$ins] - [tcl::mathfunc::min {*}$ins]) * ($push - 1)}]
             if {$spread > [cfg ff_bisect_tol]} {
                 error "$name $corner: clock arrivals spread [format %.4f [expr {$spread / ($push - 1)}]] ns at CLK transition [lindex $slews $ic]: more than one flip-flop bisection would be needed"
             }
-            set insm [median $ins]; set trm [median $trs]
+            set insm [median $ins]
             set c [expr {$cload + $cwq}]
             set tmax [expr {max([cfg ff_tmax_min], [lindex [dict get $FT rise_transition] $ic [lsearch -exact -real $loads $cload]] / [cfg tmax_div])}]
             foreach key {setup_rise setup_fall hold_rise hold_fall} { set cr($key) {} }
             foreach ds $ci {
                 set W [expr {[ff_window $bench $c] + 2 * $ds / ([cfg th_hi] - [cfg th_lo])}]
-                lappend cr(setup_rise) [ff_constraint $bench $trm $ds $c $W 1 setup $tmax $insm]
-                lappend cr(setup_fall) [ff_constraint $bench $trm $ds $c $W 0 setup $tmax $insm]
-                lappend cr(hold_rise)  [ff_constraint $bench $trm $ds $c $W 0 hold $tmax $insm]
-                lappend cr(hold_fall)  [ff_constraint $bench $trm $ds $c $W 1 hold $tmax $insm]
+                lappend cr(setup_rise) [ff_constraint $bench $trm($ic) $ds $c $W 1 setup $tmax $insm]
+                lappend cr(setup_fall) [ff_constraint $bench $trm($ic) $ds $c $W 0 setup $tmax $insm]
+                lappend cr(hold_rise)  [ff_constraint $bench $trm($ic) $ds $c $W 0 hold $tmax $insm]
+                lappend cr(hold_fall)  [ff_constraint $bench $trm($ic) $ds $c $W 1 hold $tmax $insm]
             }
             foreach key {setup_rise setup_fall hold_rise hold_fall} { lappend cons($key) $cr($key) }
         }
-        # the shortest CLK pulses at the reference transition: bisected at
-        # the flip-flop, then at the pin each bit's arrivals move the edges
-        # (a high pulse is ins_f - ins_r wider at the flip-flop, a low one
-        # as much narrower); the largest over the bits
+        # the shortest CLK pulses at the reference transition, on linear
+        # ramps of the flip-flops' transition (a recorded edge cannot be
+        # narrowed): bisected at the flip-flop, then at the pin each bit's
+        # arrivals move the edges (a high pulse is ins_f - ins_r wider at
+        # the flip-flop, a low one as much narrower); the largest over the bits
+        set clkshape {}
         set kc [lindex [cfg cin_point] 0]
         set insm [median [lmap b [iota $nb] { lindex [dict get $arr($b) ins_r] $kc }]]
-        set trm [median [lmap b [iota $nb] { lindex [dict get $arr($b) tr_r] $kc }]]
         set c [expr {$cload + $cwq}]
         set tmax [expr {max([cfg ff_tmax_min], [lindex [dict get $FT rise_transition] $kc [lsearch -exact -real $loads $cload]] / [cfg tmax_div])}]
         foreach level {high low} sgn {-1 1} {
-            set w [ff_pulse $bench $trm $c [ff_window $bench $c] $level $tmax $insm]
+            set w [ff_pulse $bench $trm($kc) $c [ff_window $bench $c] $level $tmax $insm]
             set mpw($level) [tcl::mathfunc::max {*}[lmap b [iota $nb] {
                 expr {$w + $sgn * ([lindex [dict get $arr($b) ins_f] $kc] - [lindex [dict get $arr($b) ins_r] $kc])} }]]
         }
-    } finally { sp_close }
+    } finally { sp_close; set clkshape {} }
+    # per bit: the grid + the arrival (delays), + the difference of the
+    # flip-flop's table entries at the bit's transition and load and at
+    # the median's, + 0.5 Cwire VDD^2 (energies)
+    set Q {}
+    for {set b 0} {$b < $nb} {incr b} {
+        set cw [wirecap $P Q\[$b\]]
+        set d $arr($b)
+        set tb {}
+        foreach t $tabs {
+            set rows {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set ins [lindex [dict get $d ins_r] $i]; set tr [lindex [dict get $d tr_r] $i]
+                set row {}
+                for {set j 0} {$j < [llength $loads]} {incr j} {
+                    set c [lindex $loads $j]
+                    set v [expr {$G($t,$i,$j) + [interp $i1 $i2 [dict get $FT $t] $tr [expr {$c + $cw}]] \
+                                 - [interp $i1 $i2 [dict get $FT $t] $trm($i) [expr {$c + $cwq}]]}]
+                    if {$t in {cell_rise cell_fall}} { set v [expr {$v + $ins}] }
+                    if {$t in {rise_power fall_power}} { set v [expr {$v + 0.5 * $cw * $vdd * $vdd}] }
+                    lappend row [num $v]
+                }
+                lappend rows $row
+            }
+            dict set tb $t $rows
+        }
+        dict set tb wire [num $cw]
+        dict set Q $b $tb
+    }
     set D {}
     set dcr [dict get [dict get $FT inputs] [dict get $FT data] rise]
     set dcf [dict get [dict get $FT inputs] [dict get $FT data] fall]

@@ -238,6 +238,50 @@ abstract with damaged copies, the clock tree, bad parameters typed in
 Magic's console, and the committed views. Figures beside 64 ×
 sky130_fd_sc_hs__dfxtp_1 and DFFRAM: [reports/regbank.txt](reports/regbank.txt).
 
+### Its timing views
+
+    % us::views regbank       ;# the product: Liberty at each corner, Verilog with specify, LEF
+
+The build runs the same command in Magic (scripts/cell.tcl, `US_VIEWS`)
+after characterizing the product at each corner in make jobs of their own
+(`tclsh scripts/char.tcl us_hs333__regbank_64x8 tt`), and commits
+`lib/us_hs333__regbank_64x8__tt_025C_1v80.lib` and `__ss_100C_1v60.lib`:
+CLK (clock, capacitance, min_pulse_width high and low, internal power of the
+tree and flip-flops against CLK transition), D[63:0] and Q[63:0] as buses
+with each bit's setup and hold (CLK × D transition) and clock-to-Q,
+transition and internal power (CLK transition × Q load), and leakage.
+
+The whole extracted macro (about 2500 transistors) costs far more in ngspice
+than a cell, so `us::char` composes its tables (us/char_macro.tcl says how):
+one transient of the whole extraction (D held, one CLK pulse per CLK
+transition of the index) gives the arrival and transition at every
+flip-flop's CLK pin, the recorded clock edges, the CLK pin's capacitance and
+the clock energy; the flip-flop's own bench, driven by those recorded edges
+with its Q loaded by each table load plus the Q wire's extracted
+capacitance, gives clock-to-Q, transition and energy, and bisects setup,
+hold and the shortest CLK pulses by the thesis's definition at the macro's
+pins (clock-to-Q from CLK to Q, the tree's arrival included, pushed to 1.2 ×
+its relaxed value); each bit then takes its own arrival and wires.
+Leakage is the sum of the cells'. A corner costs about 4–6 min of one core
+(the tree transient is most of it).
+
+In `make test` (tests/macro.mk): the committed Liberty equals the
+regenerated one; OpenSTA reads both corners without a warning and times
+in → D and CLK → Q → out of every bit through the macro in
+tests/cases/regbank_sta (the spec's block SDC); an independent bench
+(tests/benches/macro_timing.py, a deck of its own on the whole extracted
+macro, seeded picks per corner) re-simulates clock-to-Q and transitions at a
+grid point and bisects a setup and a hold entry, each within the spec's
+Liberty tolerance (10 %), and damaged copies of the Liberty (a clock-to-Q
+halved, setup and hold swapped, an entry 10.5 % off either way) fail it; the
+clock skew, ngspice (the characterization's tree transient) beside OpenSTA
+(a structural netlist of the macro, our cells' Liberty and a SPEF of the
+same extraction, tests/macro_spef.py), stays within `limits macro skew_max`
+at every corner; tests/benches/macro_power.py splits the power at 100, 50,
+25 and 12.5 % data activity into tree, flip-flops and data on the whole
+extraction. The datasheet [docs/datasheet_regbank_64x8.md](docs/datasheet_regbank_64x8.md)
+gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
+
 ## Layout of the repository
 
     us/            the package: template.tcl (all figures), paint.tcl (painter procs),
@@ -245,8 +289,9 @@ sky130_fd_sc_hs__dfxtp_1 and DFFRAM: [reports/regbank.txt](reports/regbank.txt).
                    router of the storage cells), arrange.tcl (rows for sign-off),
                    views.tcl (LEF and Verilog writers), us.tcl (us::cell, us::views),
                    spec.tcl (us::spec, the reader of spec/), macro.tcl (us::macro),
-                   macro_views.tcl (its LEF and Verilog), char.tcl, char_ff.tcl,
-                   liberty.tcl (the characterizer and the Liberty writer)
+                   macro_views.tcl (its LEF, Verilog, us::macro_views), char.tcl,
+                   char_ff.tcl, char_macro.tcl, liberty.tcl (the characterizer of
+                   cells, flip-flops and macros, and the Liberty writer)
     cells/         one folder per cell: .sch .sym .mag .lef .v
     macros/        one folder per macro: .mag .lef .v and .spice (its LVS netlist)
     scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers, spec.tcl
@@ -256,7 +301,7 @@ sky130_fd_sc_hs__dfxtp_1 and DFFRAM: [reports/regbank.txt](reports/regbank.txt).
                    damage tests, benches; targets.tcl (the figures not yet met)
     tests/cases/   the inputs the project writes: the routed block, the Liberty check netlist
     flow/          the OpenROAD-flow-scripts platform
-    lib/           Liberty at tt and ss (committed copies of the build's)
+    lib/           Liberty at tt and ss, the library's and the regbank's (committed copies of the build's)
     docs/          template drawing and notes
     reports/       signoff.txt and targets.txt (committed copies of the last make test)
 
