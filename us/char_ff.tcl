@@ -213,8 +213,6 @@ proc us::ch::ff_point {b cslew c tmax} {
 # returns the clock-to-Q (ns) towards v, or "" when v was not captured and
 # held to the end (CLK fall and half the low phase after it)
 proc us::ch::ff_capture {b cslew dslew c W v dmode tx tmax} {
-    set vdd [dict get $b vdd]
-    set h [expr {[cfg th_delay] * $vdd}]
     set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
     set P [expr {2 * ($cr + $W)}]
     set t0 [cfg t_lead]
@@ -228,15 +226,26 @@ proc us::ch::ff_capture {b cslew dslew c W v dmode tx tmax} {
         ref   { set d [dwave $dslew $nv [expr {$e1 - $W / 2.0}] $v] }
     }
     set tend [expr {$t1 + 2 * $cr + 1.5 * $W}]
+    return [ff_capture_run $b $cslew $dslew $c [list $t0 $t1] $W $d $tend $tmax $v \
+                "CLK slew $cslew, D slew $dslew, $dmode $tx ns"]
+}
+# the capture at the edge starting at the last of clkstarts: its
+# clock-to-Q (ns) towards v, or "" when v was not captured and held to tend;
+# an error (naming what) when Q did not hold the other value before it
+proc us::ch::ff_capture_run {b cslew dslew c clkstarts W d tend tmax v what} {
+    set vdd [dict get $b vdd]
+    set h [expr {[cfg th_delay] * $vdd}]
+    set t1 [lindex $clkstarts end]
+    set nv [expr {1 - $v}]
     set dir [expr {$v ? "rise" : "fall"}]
     set td [fmt_t $t1]
     set m [list "meas tran cq trig v(clk_m) val=$h td=$td rise=1 targ v(out_m) val=$h td=$td $dir=1" \
                "meas tran q0 find v(out_m) at=[fmt_t [expr {$t1 - 0.001}]]" \
                "meas tran qe find v(out_m) at=[fmt_t $tend]"]
-    set r [ff_tran $vdd $cslew $dslew $c [list $t0 $t1] $W $d $tend $tmax $m]
+    set r [ff_tran $vdd $cslew $dslew $c $clkstarts $W $d $tend $tmax $m]
     set tol [expr {[cfg settle_tol] * $vdd}]
     if {![dict exists $r q0] || abs([dict get $r q0] - $nv * $vdd) > $tol} {
-        error "[dict get $b name] [dict get $b corner]: Q did not start at $nv before the test edge (CLK slew $cslew, D slew $dslew, $dmode $tx ns)"
+        error "[dict get $b name] [dict get $b corner]: Q did not start at $nv before the test edge ($what)"
     }
     if {![dict exists $r cq] || ![dict exists $r qe] || abs([dict get $r qe] - $v * $vdd) > $tol} { return "" }
     return [expr {[dict get $r cq] * 1e9}]
@@ -299,8 +308,6 @@ proc us::ch::ff_pulse {b cslew c W level tmax {ins 0}} {
 # one pulse trial: the clock-to-Q (ns) of capturing v with the tested phase
 # w ns wide at 50 %, or "" when v was not captured and held
 proc us::ch::ff_pulse_trial {b cslew c W level v w tmax} {
-    set vdd [dict get $b vdd]
-    set h [expr {[cfg th_delay] * $vdd}]
     set cr [expr {$cslew / ([cfg th_hi] - [cfg th_lo])}]
     set nv [expr {1 - $v}]
     set t0 [cfg t_lead]
@@ -321,18 +328,7 @@ proc us::ch::ff_pulse_trial {b cslew c W level v w tmax} {
     }
     set d [dwave $cslew $nv $dm $v]
     set tend [expr {$t1 + 2 * $cr + 2 * $W}]
-    set dir [expr {$v ? "rise" : "fall"}]
-    set td [fmt_t $t1]
-    set m [list "meas tran cq trig v(clk_m) val=$h td=$td rise=1 targ v(out_m) val=$h td=$td $dir=1" \
-               "meas tran q0 find v(out_m) at=[fmt_t [expr {$t1 - 0.001}]]" \
-               "meas tran qe find v(out_m) at=[fmt_t $tend]"]
-    set r [ff_tran $vdd $cslew $cslew $c [list $t0 $t1] $Ws $d $tend $tmax $m]
-    set tol [expr {[cfg settle_tol] * $vdd}]
-    if {![dict exists $r q0] || abs([dict get $r q0] - $nv * $vdd) > $tol} {
-        error "[dict get $b name] [dict get $b corner]: Q did not start at $nv before the $level pulse test ($w ns)"
-    }
-    if {![dict exists $r cq] || ![dict exists $r qe] || abs([dict get $r qe] - $v * $vdd) > $tol} { return "" }
-    return [expr {[dict get $r cq] * 1e9}]
+    return [ff_capture_run $b $cslew $cslew $c [list $t0 $t1] $Ws $d $tend $tmax $v "$level pulse $w ns"]
 }
 
 # The flip-flop bench deck in rundir (bench.sp, .spiceinit): bench m, the

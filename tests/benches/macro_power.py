@@ -40,7 +40,7 @@ sys.path.insert(0, os.path.join(ROOT, 'tests'))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec                                         # noqa: E402  the library's spec
 import ff_bench as FB                               # noqa: E402  the flip-flop bench's power definitions
-from ff_func import Ngspice, at                     # noqa: E402  libngspice binding, interpolation
+from ff_func import Ngspice, at, wave               # noqa: E402  libngspice binding, interpolation, ramps
 
 TP, ACTS, TEDGE = FB.TP, FB.ACTS, FB.TEDGE
 WINDOW = {1: 2, 2: 2, 4: 4, 8: 8}   # measured cycles per activity (toggle every n cycles)
@@ -154,15 +154,6 @@ def stimulus(nbits):
     return clk, d, secs, k
 
 
-def wave(levels, vdd, tedge=TEDGE):
-    pts, cur = [(0.0, levels[0][1] * vdd)], levels[0][1]
-    for t, v in levels[1:]:
-        if v != cur:
-            pts += [(t, cur * vdd), (t + tedge, v * vdd)]
-            cur = v
-    return pts
-
-
 def pwl(pts):
     rows = ['%.12g %.6g' % p for p in pts]
     return 'pwl(' + '\n+ '.join(' '.join(rows[i:i + 4]) for i in range(0, len(rows), 4)) + ')'
@@ -228,10 +219,10 @@ def main(argv):
                 'VPWR vpwr 0 %s' % v, 'VPWRT vpwrt 0 %s' % v, 'VGND vgnd 0 0',
                 'VCK vck 0 %s' % v, 'VCK0 vck0 0 %s' % v, 'VDS vds 0 %s' % v, 'VDS0 vds0 0 %s' % v,
                 '* ideal ramps, inverted (the drivers invert them back)',
-                'VCLKI clki 0 ' + pwl(wave([(t, 1 - x) for t, x in clk], vdd)),
+                'VCLKI clki 0 ' + pwl(wave([(t, 1 - x) for t, x in clk], vdd, TEDGE)),
                 inv('CK', 'clki', 'clk', 'vck', FB.CLKDRV), inv('CK0', 'clki', 'clk0', 'vck0', FB.CLKDRV)]
         for b in range(nb):
-            deck.append('VDI%d di%d 0 %s' % (b, b, pwl(wave([(t, 1 - x) for t, x in d[b]], vdd))))
+            deck.append('VDI%d di%d 0 %s' % (b, b, pwl(wave([(t, 1 - x) for t, x in d[b]], vdd, TEDGE))))
             deck.append(inv('D%d' % b, 'di%d' % b, 'd%d' % b, 'vds', FB.DATDRV))
             deck.append(inv('DT%d' % b, 'di%d' % b, 'dtw%d' % b, 'vds0', FB.DATDRV))   # its unloaded twin
         inst = [conn[p] for p in ports] + [macro]
@@ -302,8 +293,8 @@ def main(argv):
         H = LEAK_HOLD
         lclk = [(0.0, 0), (TP / 2, 1), (TP, 0), (TP + H, 1), (TP + H + TP / 2, 0)]
         ld = [(0.0, 1), (TP + H / 2, 0)]
-        ng.cmd('alter @vclki[pwl] = [ %s ]' % ' '.join('%.12g %.6g' % p for p in wave([(t, 1 - x) for t, x in lclk], vdd)))
-        dpts = ' '.join('%.12g %.6g' % p for p in wave([(t, 1 - x) for t, x in ld], vdd))
+        ng.cmd('alter @vclki[pwl] = [ %s ]' % ' '.join('%.12g %.6g' % p for p in wave([(t, 1 - x) for t, x in lclk], vdd, TEDGE)))
+        dpts = ' '.join('%.12g %.6g' % p for p in wave([(t, 1 - x) for t, x in ld], vdd, TEDGE))
         for b in range(nb):
             ng.cmd('alter @vdi%d[pwl] = [ %s ]' % (b, dpts))
         ng.cmd('destroy all')

@@ -14,7 +14,8 @@ starts with the rising CLK edge that captures vector k; CLK falls at half period
 to the next vector at three quarters, so D is a quarter period away from both clock edges.
 A cycle before the first edge lets the circuit settle from its operating point; Q is unknown
 there and not checked.  The reference is the macro's own Verilog model, run by iverilog/vvp on
-the same vectors and clock.  Every Q is checked over every cycle from `limits ff settle` x
+the same vectors and clock (with its specify block's delays, -gspecify, where the model has
+one; it is sampled just before each next edge).  Every Q is checked over every cycle from `limits ff settle` x
 period after the edge to the next edge: a 1 above logic_hi x VDD, a 0 below logic_lo x VDD
 (limits sim).
 
@@ -172,7 +173,7 @@ def reference(name, verilog, vecs, tm, outdir):
         '  %s dut (.CLK(CLK), .D(D), .Q(Q));' % name,
         '  initial begin'] + body + ['    $finish;', '  end', 'endmodule', '']))
     vvp = os.path.join(outdir, 'tb_ref.vvp')
-    for cmd in (['iverilog', '-g2012', '-o', vvp, '-s', 'tb_ref', tb, verilog], ['vvp', '-n', vvp]):
+    for cmd in (['iverilog', '-g2012', '-gspecify', '-o', vvp, '-s', 'tb_ref', tb, verilog], ['vvp', '-n', vvp]):
         r = subprocess.run(cmd, capture_output=True, text=True)
         if r.returncode:
             raise RuntimeError('Verilog model: %s failed: %s' % (cmd[0], (r.stderr or r.stdout).strip()[-300:]))

@@ -66,6 +66,8 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
 sys.path.insert(0, os.path.join(ROOT, 'tests'))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec                                         # noqa: E402  the library's spec
+from ff_func import at                              # noqa: E402  interpolation of a waveform
+from macro_sim import subckt_ports                  # noqa: E402  the macro's ports from its netlist
 
 SEED = 14                 # the issue's number; --seed overrides
 CONS_LOAD_POINT = 3       # constraint tables are taken at this point of the Q load index
@@ -365,19 +367,6 @@ def picks(seed, lib, corner):
 
 
 # ------------------------------------------------------------------ netlist and deck
-def subckt_ports(text, name):
-    lines = text.split('\n')
-    for i, ln in enumerate(lines):
-        f = ln.split()
-        if len(f) >= 2 and f[0].lower() == '.subckt' and f[1] == name:
-            j = i + 1
-            while j < len(lines) and lines[j].startswith('+'):
-                f += lines[j][1:].split()
-                j += 1
-            return f[2:]
-    raise RuntimeError('no .subckt %s in the netlist' % name)
-
-
 def pwl_text(pts):
     return ' '.join('%.12g %.9g' % p for p in pts)
 
@@ -389,7 +378,7 @@ class Sim:
         from ff_func import Ngspice                  # libngspice binding (ctypes)
         self.c = spec.corner(corner)
         self.vdd = float(self.c['vdd'])
-        ports = subckt_ports(open(netlist).read(), macro)
+        ports = subckt_ports(open(netlist).read(), macro)[0]
         nd = sum(1 for p in ports if p.startswith('D['))
         conn = {'CLK': 'clk', 'VPWR': 'vpwr', 'VGND': 'vgnd'}
         conn.update({'D[%d]' % i: 'd%d' % i for i in range(nd)})
@@ -550,19 +539,6 @@ class Sim:
 
 
 # ------------------------------------------------------------------ waveform measures
-def at(tv, yv, t):
-    lo, hi = 0, len(tv) - 1
-    while hi - lo > 1:
-        m = (lo + hi) // 2
-        if tv[m] <= t:
-            lo = m
-        else:
-            hi = m
-    if tv[hi] == tv[lo]:
-        return yv[lo]
-    return yv[lo] + (yv[hi] - yv[lo]) * (t - tv[lo]) / (tv[hi] - tv[lo])
-
-
 def cross(tv, yv, level, rising, t0, t1=None):
     """first crossing of level in the given direction within [t0, t1]"""
     for i in range(1, len(tv)):

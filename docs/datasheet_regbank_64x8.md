@@ -41,4 +41,18 @@ Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corn
 | clock skew, ngspice / OpenSTA | 2.9 / 2.8 ps (insertion 0.472-0.475 / 0.469-0.472 ns) | 3.7 / 3.5 ps (insertion 0.644-0.648 / 0.638-0.641 ns) | - | - |
 | CLK pin capacitance | 2.83 fF | 2.80 fF | - | - |
 | clock energy per cycle, D held (CLK 0.15 ns) | 7.52 pJ (3.76 mW at 500 MHz) | 5.91 pJ (2.96 mW at 500 MHz) | - | - |
-| leakage | 116.0 nW | 534.4 nW | - | - |
+| CLK min pulse width high / low (CLK 0.15 ns) | 0.490 / 0.505 | 0.591 / 0.651 | - | - |
+| leakage | 116.0 nW | 534.4 nW | 0.3715 nW (x 64: 23.8 nW; kit Liberty) | - |
+
+Power at tt, 500 MHz (tests/benches/macro_power.py on the whole extracted macro: the clock buffers on a supply of their own; energy per cycle, pJ, and power): beside 64 x sky130_fd_sc_hs__dfxtp_1 on its power bench (tests/benches/ff_bench.py: no clock tree).
+
+| data activity | clock tree | flip-flops | data | macro total | 64 x sky130_fd_sc_hs__dfxtp_1 |
+|---|---|---|---|---|---|
+| 100 % | 4.488 pJ, 2244.0 uW | 15.799 pJ, 7899.5 uW | 0.679 pJ, 339.6 uW | 20.976 pJ, 10488.2 uW | 8.01 pJ, 4003 uW |
+| 50 % | 4.438 pJ, 2218.9 uW | 9.290 pJ, 4644.8 uW | 0.304 pJ, 152.2 uW | 14.042 pJ, 7021.1 uW | 6.04 pJ, 3018 uW |
+| 25 % | 4.404 pJ, 2202.0 uW | 6.237 pJ, 3118.5 uW | 0.142 pJ, 70.8 uW | 10.793 pJ, 5396.6 uW | 5.04 pJ, 2522 uW |
+| 12.5 % | 4.394 pJ, 2197.1 uW | 4.657 pJ, 2328.4 uW | 0.080 pJ, 39.8 uW | 9.141 pJ, 4570.6 uW | 4.55 pJ, 2275 uW |
+
+Leakage on the same bench (CLK low, settled): 117.48 nW (the Liberty's, composed from the cells': 116.0 nW).
+
+Clock skew: the tree's branches are equal as drawn; what differs between columns is the capacitance the extraction gives each column's clock net (2.0-4.3 fF, coupling included), so all flip-flops of a column see one arrival and the skew is the columns' spread. OpenSTA (our cells' Liberty, the SPEF of the same extraction) and ngspice agree on the insertion delay within about 1 %.
