@@ -375,8 +375,10 @@ proc us::ch::liberty_macro {corner name {out ""}} {
 # (the specify_corner of us::charcfg, tt): the delays of its arc at the cin
 # point of the grid (us::charcfg); a flip-flop's clock-to-Q there and the
 # setup and hold of the middle of its constraint grid, the larger of the two
-# data edges.  A cell without an arc gets none (an empty list).  The list
-# is us::write_verilog's delays argument (us/views.tcl).
+# data edges; a macro's the same, the worst over its bits (us::macro_views).
+# A cell without an arc gets none (an empty list).  The list is
+# us::write_verilog's delays argument (us/views.tcl), or a macro's specify
+# lines (us::macro_verilog).
 proc us::ch::specify {T} {
     lassign [cfg cin_point] i j
     switch -- [dict get $T kind] {
@@ -397,6 +399,22 @@ proc us::ch::specify {T} {
                 [list [format "(posedge %s => (%s +: %s)) = (%.3f, %.3f);" $clk $q $d $v(cell_rise) $v(cell_fall)]] \
                 [list [format "\$setup(%s, posedge %s, %.3f);" $d $clk $v(setup)]] \
                 [list [format "\$hold(posedge %s, %s, %.3f);" $clk $d $v(hold)]]]
+        }
+        macro {
+            # the bits' worst: one path for the bus (Icarus takes no bit
+            # selects in a path), $setuphold as the setup may be negative
+            set m [expr {[llength [dict get $T cons_index]] / 2}]
+            foreach k {cell_rise cell_fall setup hold} { set v($k) {} }
+            dict for {b d} [dict get $T Q] {
+                foreach k {cell_rise cell_fall} { lappend v($k) [lindex [dict get $d $k] $i $j] }
+            }
+            dict for {b d} [dict get $T D] {
+                foreach k {setup hold} { lappend v($k) [lindex [dict get $d ${k}_rise] $m $m] [lindex [dict get $d ${k}_fall] $m $m] }
+            }
+            foreach k [array names v] { set v($k) [tcl::mathfunc::max {*}$v($k)] }
+            set clk [dict get $T clock]
+            return [list [format "(posedge %s *> (Q +: D)) = (%.3f, %.3f);" $clk $v(cell_rise) $v(cell_fall)] \
+                        [format "\$setuphold(posedge %s, D, %.3f, %.3f);" $clk $v(setup) $v(hold)]]
         }
     }
     return {}

@@ -122,7 +122,8 @@ proc us::macro_verilog {name p file {specify {}}} {
 # Liberty at each corner (the spec's corners by default) from its
 # characterization (us::char, run for a corner whose table is missing or
 # older than the macro's extraction), the Verilog model with a specify
-# block from the tt characterization, and the LEF abstract from its plan.
+# block from its characterization at us::charcfg's specify_corner (tt,
+# us::ch::specify), and the LEF abstract from its plan.
 # Returns the files written.  (`us::views <macro>` in the console.)
 proc us::macro_views {name {corners {}}} {
     if {![llength $corners]} { set corners [dict keys [us::spec corners]] }
@@ -137,9 +138,10 @@ proc us::macro_views {name {corners {}}} {
     foreach k [dict keys $p] { if {[dict exists $fig $k]} { dict set p $k [dict get $fig $k] } }
     set p [${kind}_check $p]
     if {[dict get $p name] ne $name} { error "us::views: the figures of $name describe [dict get $p name]" }
-    # the characterizations: each corner asked for, and tt for the specify
+    # the characterizations: each corner asked for, and the specify block's
+    set spc [us::ch::cfg specify_corner]
     set written {}
-    foreach c [lsort -unique [concat $corners tt]] {
+    foreach c [lsort -unique [concat $corners $spc]] {
         set tbl [file join [us::ch::outdir] char $c $name.tbl]
         if {![file isfile $tbl] || [file mtime $tbl] < [file mtime [dict get $fs pex]]} {
             us::char $name -corners [list $c]
@@ -148,30 +150,8 @@ proc us::macro_views {name {corners {}}} {
     }
     foreach c $corners { lappend written [us::liberty $c $name] }
     set mdir [file join [us::ch::outdir] macros $name]
-    macro_verilog $name $p [file join $mdir $name.v] [mc::specify [us::ch::read_tbl [file join [us::ch::outdir] char tt $name.tbl]]]
+    macro_verilog $name $p [file join $mdir $name.v] [us::ch::specify [us::ch::read_tbl [file join [us::ch::outdir] char $spc $name.tbl]]]
     macro_lef $name [mc::plan $p] [file join $mdir $name.lef]
     lappend written [file join $mdir $name.v] [file join $mdir $name.lef]
     return $written
-}
-
-# The specify lines of a macro's Verilog from a characterization: clock-to-Q
-# at the characterization's cin point, setup and hold at the middle of the
-# constraint grid (as the cells' models take them), each the largest over
-# the bits and the data edges.  One path for the bus (Icarus takes no bit
-# selects in a path), $setuphold as the setup may be negative.
-proc us::mc::specify {T} {
-    lassign [dict get $T ref] i j
-    set m [expr {[llength [dict get $T cons_index]] / 2}]
-    foreach k {cell_rise cell_fall setup hold} { set v($k) {} }
-    dict for {b d} [dict get $T Q] {
-        foreach k {cell_rise cell_fall} { lappend v($k) [lindex [dict get $d $k] $i $j] }
-    }
-    dict for {b d} [dict get $T D] {
-        foreach k {setup hold} {
-            lappend v($k) [lindex [dict get $d ${k}_rise] $m $m] [lindex [dict get $d ${k}_fall] $m $m]
-        }
-    }
-    foreach k [array names v] { set v($k) [tcl::mathfunc::max {*}$v($k)] }
-    return [list [format "(posedge CLK *> (Q +: D)) = (%.3f, %.3f);" $v(cell_rise) $v(cell_fall)] \
-                [format "\$setuphold(posedge CLK, D, %.3f, %.3f);" $v(setup) $v(hold)]]
 }

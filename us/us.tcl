@@ -222,8 +222,81 @@ proc us::extract_cell {name {lvs 1}} {
     extract path .
     extract all
     ext2spice lvs
-    if {$lvs} { ext2spice -o $name.lvs.spice }
+    if {$lvs} { ext2spice -o $name.lvs.spice; canon_spice $name.lvs.spice }
     ext2spice cthresh 0
     ext2spice -o $name.pex.spice
+    canon_spice $name.pex.spice
     ext2spice default
+}
+
+# Magic writes the same netlist with its elements in an order, and its
+# capacitors' two nodes in an order, that change from run to run, and of
+# the regbank macro's some 12000 capacitors one came out 1.01825 fF in one
+# run and 1.01824 in the next, and a zero one was there or not; ngspice's
+# results then differed in their last digits, and so did the macro's
+# Liberty between two clean builds.  The netlist is rewritten in one form:
+# capacitances to canon_digits significant digits (0.01 %, far inside what
+# the extraction itself can claim), zero ones dropped; within each .subckt
+# the elements sorted by their text with the capacitors' nodes in order,
+# and the elements Magic numbers (C0, X12, ...) numbered again in that
+# order; named instances (Xff_7) keep their names.
+namespace eval us { variable canon_digits 4 }
+proc us::canon_cap {v} {
+    variable canon_digits
+    if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $v -> x u] || ![string is double -strict $x]} { return $v }
+    if {$x == 0} { return "" }
+    # fixed point (no exponent before the unit letter), canon_digits
+    # significant; what is below 1e-9 of the unit is dropped
+    set dec [expr {$canon_digits - 1 - int(floor(log10(abs($x))))}]
+    if {$dec > 9} { return "" }
+    set r [format %.[expr {max(0, $dec)}]f $x]
+    if {$r == 0} { return "" }
+    return $r$u
+}
+proc us::canon_spice {file} {
+    set f [open $file]; set txt [read $f]; close $f
+    # each element with its continuation lines (kept as Magic wrapped them)
+    set els {}
+    foreach l [split [string trimright $txt \n] \n] {
+        if {[string index $l 0] eq "+" && [llength $els]} { lset els end [list {*}[lindex $els end] $l] } else { lappend els [list $l] }
+    }
+    set out {}; set body {}; set in 0
+    foreach e $els {
+        set l [lindex $e 0]
+        if {[regexp -nocase {^\.subckt\s} $l]} { lappend out {*}$e; set in 1; set body {}; continue }
+        if {!$in || [string trim $l] eq "" || [string index $l 0] eq "*"} { lappend out {*}$e; continue }
+        if {![regexp -nocase {^\.ends} $l]} { lappend body $e; continue }
+        # the subcircuit's elements: {type, name unless generated, text, lines}
+        set keyed {}
+        foreach e $body {
+            set tok [regexp -all -inline {\S+} [join [lmap x $e { string trimleft $x + }]]]
+            set nm [lindex $tok 0]
+            set t [string toupper [string index $nm 0]]
+            set rest [lrange $tok 1 end]
+            if {$t eq "C" && [llength $rest] == 3} {
+                set v [canon_cap [lindex $rest 2]]
+                if {$v eq ""} continue
+                set rest [list {*}[lsort [lrange $rest 0 1]] $v]
+                set e [list "$nm [join $rest]"]
+            }
+            set gen [regexp {^[A-Za-z][0-9]+$} $nm]
+            lappend keyed [list $t [expr {$gen ? "" : $nm}] [join $rest] $e $gen]
+        }
+        # (lsort is stable: the last sort's key leads)
+        set n {}
+        foreach k [lsort -index 0 [lsort -index 1 [lsort -index 2 $keyed]]] {
+            lassign $k t - - e gen
+            if {$gen} {
+                if {![dict exists $n $t]} { dict set n $t 0 }
+                regsub {^\S+} [lindex $e 0] $t[dict get $n $t] first
+                set e [lreplace $e 0 0 $first]
+                dict incr n $t
+            }
+            lappend out {*}$e
+        }
+        lappend out $l
+        set in 0
+    }
+    set f [open $file.tmp w]; puts $f [join $out \n]; close $f
+    file rename -force $file.tmp $file
 }

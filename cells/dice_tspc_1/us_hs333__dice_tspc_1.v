@@ -22,7 +22,7 @@ module us_hs333__dice_tspc_1 (
   always @(posedge CLK) q <= D;
   assign Q = q;
   specify
-    (posedge CLK => (Q +: D)) = (0.278, 0.347);
+    (posedge CLK => (Q +: D)) = (0.278, 0.348);
     $setup(D, posedge CLK, 0.276);
     $hold(posedge CLK, D, 0.163);
   endspecify

@@ -35,9 +35,9 @@ Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corn
 
 | figure | macro, tt | macro, ss | sky130_fd_sc_hs__dfxtp_1, tt | sky130_fd_sc_hs__dfxtp_1, ss |
 |---|---|---|---|---|
-| clock-to-Q rise / fall (CLK 0.15 ns, Q 0.007 pF) | 0.871 / 0.880 | 1.253 / 1.261 | 0.215 / 0.221 | 0.305 / 0.329 |
-| setup, D rise / fall (CLK and D 0.35 ns) | -0.542 / -0.282 | -0.727 / -0.408 | 0.044 / 0.100 | 0.088 / 0.176 |
-| hold, D rise / fall (CLK and D 0.35 ns) | 0.677 / 0.318 | 0.922 / 0.454 | -0.057 / -0.027 | -0.081 / -0.047 |
+| clock-to-Q rise / fall (CLK 0.15 ns, Q 0.007 pF) | 0.912 / 0.900 | 1.336 / 1.290 | 0.215 / 0.221 | 0.305 / 0.329 |
+| setup, D rise / fall (CLK and D 0.35 ns) | -0.543 / -0.303 | -0.729 / -0.439 | 0.044 / 0.100 | 0.088 / 0.176 |
+| hold, D rise / fall (CLK and D 0.35 ns) | 0.689 / 0.336 | 0.940 / 0.480 | -0.057 / -0.027 | -0.081 / -0.047 |
 | clock skew, ngspice / OpenSTA | 2.9 / 2.8 ps (insertion 0.472-0.475 / 0.469-0.472 ns) | 3.7 / 3.5 ps (insertion 0.644-0.648 / 0.638-0.641 ns) | - | - |
 | CLK pin capacitance | 2.83 fF | 2.80 fF | - | - |
 | clock energy per cycle, D held (CLK 0.15 ns) | 7.52 pJ (3.76 mW at 500 MHz) | 5.91 pJ (2.96 mW at 500 MHz) | - | - |
@@ -48,10 +48,10 @@ Power at tt, 500 MHz (tests/benches/macro_power.py on the whole extracted macro:
 
 | data activity | clock tree | flip-flops | data | macro total | 64 x sky130_fd_sc_hs__dfxtp_1 |
 |---|---|---|---|---|---|
-| 100 % | 4.488 pJ, 2244.0 uW | 15.799 pJ, 7899.5 uW | 0.679 pJ, 339.6 uW | 20.976 pJ, 10488.2 uW | 8.01 pJ, 4003 uW |
-| 50 % | 4.438 pJ, 2218.9 uW | 9.290 pJ, 4644.8 uW | 0.304 pJ, 152.2 uW | 14.042 pJ, 7021.1 uW | 6.04 pJ, 3018 uW |
-| 25 % | 4.404 pJ, 2202.0 uW | 6.237 pJ, 3118.5 uW | 0.142 pJ, 70.8 uW | 10.793 pJ, 5396.6 uW | 5.04 pJ, 2522 uW |
-| 12.5 % | 4.394 pJ, 2197.1 uW | 4.657 pJ, 2328.4 uW | 0.080 pJ, 39.8 uW | 9.141 pJ, 4570.6 uW | 4.55 pJ, 2275 uW |
+| 100 % | 4.488 pJ, 2244.0 uW | 15.799 pJ, 7899.7 uW | 0.679 pJ, 339.6 uW | 20.977 pJ, 10488.5 uW | 8.01 pJ, 4003 uW |
+| 50 % | 4.438 pJ, 2219.0 uW | 9.290 pJ, 4644.9 uW | 0.304 pJ, 152.2 uW | 14.043 pJ, 7021.3 uW | 6.04 pJ, 3018 uW |
+| 25 % | 4.404 pJ, 2202.1 uW | 6.237 pJ, 3118.6 uW | 0.142 pJ, 70.8 uW | 10.793 pJ, 5396.7 uW | 5.04 pJ, 2522 uW |
+| 12.5 % | 4.394 pJ, 2197.2 uW | 4.657 pJ, 2328.5 uW | 0.080 pJ, 39.8 uW | 9.141 pJ, 4570.7 uW | 4.55 pJ, 2275 uW |
 
 Leakage on the same bench (CLK low, settled): 117.48 nW (the Liberty's, composed from the cells': 116.0 nW).
 
