@@ -228,6 +228,11 @@ $(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt: $(call MSTAMP,$(MPN)) tests/benches/
     $(call SPEC,corners) $(call SPEC,kit)
 	@mkdir -p $(T)/$(MPN)
 	US_OUT=$(B) python3 tests/benches/macro_power.py $(MPN) $(MPWR_CORNER) --out $(T)/$(MPN)/macro_power_$(MPWR_CORNER) --result $@ >/dev/null || { cat $@; exit 1; }
+# the Liberty's clock power and leakage at that corner against the power
+# bench (tests/macro_lib_power.py), with its failing cases
+$(T)/$(MPN)/lib_power.txt: $(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt $(call MLIBOF,$(MPWR_CORNER)) tests/macro_lib_power.py \
+    $(SPECPY) $(call SPEC,limits.liberty)
+	python3 tests/macro_lib_power.py $@ $< $(call MLIBOF,$(MPWR_CORNER)) >/dev/null || { cat $@; exit 1; }
 RESULTS += $(foreach c,$(CORNERS),$(T)/$(MPN)/macro_timing_$(c).txt) $(T)/$(MPN)/macro_timing_judge.txt \
-    $(T)/$(MPN)/macro_timing_damage.txt $(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt
+    $(T)/$(MPN)/macro_timing_damage.txt $(T)/$(MPN)/macro_power_$(MPWR_CORNER).txt $(T)/$(MPN)/lib_power.txt
 # ---- end of the issue-14 re-simulation and power block ----

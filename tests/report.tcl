@@ -125,7 +125,7 @@ foreach d [lsort [glob -nocomplain -type d [file join $b macros *]]] {
                       spef "SPEF" sta_skew_tt "OpenSTA tree tt" sta_skew_ss "OpenSTA tree ss" skew "clock skew"
                       lib_equal "Liberty" regbank_sta_tt "OpenSTA path tt" regbank_sta_ss "OpenSTA path ss"
                       macro_timing_tt "re-sim tt" macro_timing_ss "re-sim ss" macro_timing_judge "re-sim judged"
-                      macro_timing_damage "damaged Liberty" macro_power_tt "power tt"} {
+                      macro_timing_damage "damaged Liberty" macro_power_tt "power tt" lib_power "Liberty power"} {
         set l [first $t/$m/$k.txt]
         if {$l eq "-"} continue
         if {![string match "PASS*" $l]} { set bad 1 }

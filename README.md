@@ -279,7 +279,9 @@ clock skew, ngspice (the characterization's tree transient) beside OpenSTA
 same extraction, tests/macro_spef.py), stays within `limits macro skew_max`
 at every corner; tests/benches/macro_power.py splits the power at 100, 50,
 25 and 12.5 % data activity into tree, flip-flops and data on the whole
-extraction. The datasheet [docs/datasheet_regbank_64x8.md](docs/datasheet_regbank_64x8.md)
+extraction, and the Liberty's clock energy and leakage are judged against
+it within the same tolerance, with their failing cases
+(tests/macro_lib_power.py). The datasheet [docs/datasheet_regbank_64x8.md](docs/datasheet_regbank_64x8.md)
 gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
 
 ## Layout of the repository
