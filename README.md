@@ -180,11 +180,13 @@ ratios the spec's flip-flop targets name (build/figures/ff.txt). The 18 jobs
 take about 330 s of CPU and dfxtp_1's 4 about 77 s; every bench runs ngspice single-threaded
 (`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
 cores were several times slower. The whole check from a clean clone, as CI
-runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): 45 min 16 s on 2
-cores, 313 checks (24 min 22 s before the regbank macros: the 64-bit
-macro's routing, about 6.5 min on one thread, and its two simulations,
-about 6 min each, are most of the difference); `make test` records its own
-time as the spec's figure when it starts from a clean build on 2 cores.
+runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): 46 min 19 s on 2
+cores, 329 checks (24 min 22 s before the regbank macros: the 64-bit
+macro's routing, about 4–6.5 min on one thread, its two functional
+simulations, about 4–6 min each, its characterization and independent
+re-simulation, about 5 min each per corner, and the console test, 5 min,
+are most of the difference); `make test` records its own time as the
+spec's figure when it starts from a clean build on 2 cores.
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
 the comparison only), runs all four through the functional bench
 ([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
