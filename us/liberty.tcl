@@ -201,32 +201,60 @@ proc us::ch::lib_cell {n T} {
 }
 
 # Liberty cell body of a flip-flop (after area, leakage and pg_pins)
+# Groups the cells' and the macros' pins share, at indentation ind:
+# an input's capacitance (mean, rise, fall)
+proc us::ch::lib_caps {ind cr cf} {
+    return "${ind}capacitance : [num [expr {($cr + $cf) / 2.0}]];\n${ind}rise_capacitance : $cr;\n${ind}fall_capacitance : $cf;\n"
+}
+# scalar internal power of an input pin
+proc us::ch::lib_pin_power {ind pr pf} {
+    set L "${ind}internal_power () \{\n$ind    related_pg_pin : \"VPWR\";\n"
+    append L "$ind    rise_power (\"scalar\") \{ values (\"$pr\"); \}\n"
+    append L "$ind    fall_power (\"scalar\") \{ values (\"$pf\"); \}\n$ind\}\n"
+    return $L
+}
+# a data pin's setup and hold against the clock; C holds {setup,hold}_{rise,fall}
+proc us::ch::lib_constraints {ind clk ci C} {
+    set cn "[llength $ci]x[llength $ci]"
+    set L ""
+    foreach {tt kind} {setup_rising setup hold_rising hold} {
+        append L "${ind}timing () \{\n$ind    related_pin : [q $clk];\n"
+        append L "$ind    timing_type : $tt;\n"
+        append L [lib_table "$ind    " rise_constraint us_constraint_$cn $ci $ci [dict get $C ${kind}_rise]]
+        append L [lib_table "$ind    " fall_constraint us_constraint_$cn $ci $ci [dict get $C ${kind}_fall]]
+        append L "$ind\}\n"
+    }
+    return $L
+}
+# an output's arc from pin `from`: delay and transition tables, and its
+# internal power tables; C holds the six tables, dt/pt name the templates
+proc us::ch::lib_arc {ind from sense ttype dt pt i1 i2 C} {
+    set L "${ind}timing () \{\n$ind    related_pin : [q $from];\n"
+    append L "$ind    timing_sense : $sense;\n$ind    timing_type : $ttype;\n"
+    foreach t {cell_rise rise_transition cell_fall fall_transition} {
+        append L [lib_table "$ind    " $t $dt $i1 $i2 [dict get $C $t]]
+    }
+    append L "$ind\}\n"
+    append L "${ind}internal_power () \{\n$ind    related_pin : [q $from];\n"
+    append L "$ind    related_pg_pin : \"VPWR\";\n"
+    foreach t {rise_power fall_power} {
+        append L [lib_table "$ind    " $t $pt $i1 $i2 [dict get $C $t]]
+    }
+    append L "$ind\}\n"
+    return $L
+}
+
 proc us::ch::lib_ff {T rel} {
     set slews [dict get $T index_1]
     set clk [dict get $T clock]; set dp [dict get $T data]
-    set ci [dict get $T cons_index]
-    set cn "[llength $ci]x[llength $ci]"
     set L "        ff (\"IQ\", \"IQ_N\") \{\n            next_state : [q $dp];\n            clocked_on : [q $clk];\n        \}\n"
     foreach {p caps} [dict get $T inputs] {
-        set cr [dict get $caps rise]; set cf [dict get $caps fall]
         append L "        pin ([q $p]) \{\n            direction : input;\n"
         if {$p eq $clk} { append L "            clock : true;\n" }
-        append L "            capacitance : [num [expr {($cr + $cf) / 2.0}]];\n"
-        append L "            rise_capacitance : $cr;\n            fall_capacitance : $cf;\n"
+        append L [lib_caps "            " [dict get $caps rise] [dict get $caps fall]]
         append L "            max_transition : [lindex $slews end];\n$rel"
-        lassign [dict get [dict get $T pin_power] $p] pr pf
-        append L "            internal_power () \{\n                related_pg_pin : \"VPWR\";\n"
-        append L "                rise_power (\"scalar\") \{ values (\"$pr\"); \}\n"
-        append L "                fall_power (\"scalar\") \{ values (\"$pf\"); \}\n            \}\n"
-        if {$p eq $dp} {
-            foreach {tt kind} {setup_rising setup hold_rising hold} {
-                append L "            timing () \{\n                related_pin : [q $clk];\n"
-                append L "                timing_type : $tt;\n"
-                append L [lib_table "                " rise_constraint us_constraint_$cn $ci $ci [dict get $T ${kind}_rise]]
-                append L [lib_table "                " fall_constraint us_constraint_$cn $ci $ci [dict get $T ${kind}_fall]]
-                append L "            \}\n"
-            }
-        }
+        append L [lib_pin_power "            " {*}[dict get [dict get $T pin_power] $p]]
+        if {$p eq $dp} { append L [lib_constraints "            " $clk [dict get $T cons_index] $T] }
         append L "        \}\n"
     }
     append L [lib_out_pin $T $rel $clk non_unate rising_edge]
@@ -243,18 +271,8 @@ proc us::ch::lib_out_pin {T rel from sense ttype} {
     set L "        pin ([q $o]) \{\n            direction : output;\n            function : [q $f];\n"
     append L "            max_capacitance : [lindex $loads end];\n"
     append L "            power_down_function : \"(!VPWR + VGND)\";\n$rel"
-    append L "            timing () \{\n                related_pin : [q $from];\n"
-    append L "                timing_sense : $sense;\n                timing_type : $ttype;\n"
-    foreach t {cell_rise rise_transition cell_fall fall_transition} {
-        append L [lib_table "                " $t us_delay_${nn}_d$d $slews $loads [dict get $T $t]]
-    }
-    append L "            \}\n"
-    append L "            internal_power () \{\n                related_pin : [q $from];\n"
-    append L "                related_pg_pin : \"VPWR\";\n"
-    foreach t {rise_power fall_power} {
-        append L [lib_table "                " $t us_power_${nn}_d$d $slews $loads [dict get $T $t]]
-    }
-    append L "            \}\n        \}\n"
+    append L [lib_arc "            " $from $sense $ttype us_delay_${nn}_d$d us_power_${nn}_d$d $slews $loads $T]
+    append L "        \}\n"
     return $L
 }
 
@@ -329,21 +347,12 @@ proc us::ch::liberty_macro {corner name {out ""}} {
     lassign [dict get $T d_power] dpr dpf
     append L "        bus (D) \{\n            bus_type : [q us_bus$nb];\n            direction : input;\n"
     append L "            max_transition : [lindex $slews end];\n$rel"
-    append L "            internal_power () \{\n                related_pg_pin : \"VPWR\";\n"
-    append L "                rise_power (\"scalar\") \{ values (\"$dpr\"); \}\n"
-    append L "                fall_power (\"scalar\") \{ values (\"$dpf\"); \}\n            \}\n"
+    append L [lib_pin_power "            " $dpr $dpf]
     for {set b 0} {$b < $nb} {incr b} {
         set d [dict get $T D $b]
         append L "            pin ([q D\[$b\]]) \{\n"
-        append L "                capacitance : [num [expr {([dict get $d rise] + [dict get $d fall]) / 2.0}]];\n"
-        append L "                rise_capacitance : [dict get $d rise];\n                fall_capacitance : [dict get $d fall];\n"
-        foreach {tt kind} {setup_rising setup hold_rising hold} {
-            append L "                timing () \{\n                    related_pin : [q $clk];\n"
-            append L "                    timing_type : $tt;\n"
-            append L [lib_table "                    " rise_constraint us_constraint_$cn $ci $ci [dict get $d ${kind}_rise]]
-            append L [lib_table "                    " fall_constraint us_constraint_$cn $ci $ci [dict get $d ${kind}_fall]]
-            append L "                \}\n"
-        }
+        append L [lib_caps "                " [dict get $d rise] [dict get $d fall]]
+        append L [lib_constraints "                " $clk $ci $d]
         append L "            \}\n"
     }
     append L "        \}\n"
@@ -353,18 +362,8 @@ proc us::ch::liberty_macro {corner name {out ""}} {
     for {set b 0} {$b < $nb} {incr b} {
         set d [dict get $T Q $b]
         append L "            pin ([q Q\[$b\]]) \{\n"
-        append L "                timing () \{\n                    related_pin : [q $clk];\n"
-        append L "                    timing_sense : non_unate;\n                    timing_type : rising_edge;\n"
-        foreach t {cell_rise rise_transition cell_fall fall_transition} {
-            append L [lib_table "                    " $t us_delay_$nn $slews $loads [dict get $d $t]]
-        }
-        append L "                \}\n"
-        append L "                internal_power () \{\n                    related_pin : [q $clk];\n"
-        append L "                    related_pg_pin : \"VPWR\";\n"
-        foreach t {rise_power fall_power} {
-            append L [lib_table "                    " $t us_power_$nn $slews $loads [dict get $d $t]]
-        }
-        append L "                \}\n            \}\n"
+        append L [lib_arc "                " $clk non_unate rising_edge us_delay_$nn us_power_$nn $slews $loads $d]
+        append L "            \}\n"
     }
     append L "        \}\n    \}\n\}\n"
     writefile $out $L

@@ -41,6 +41,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec                                         # noqa: E402  the library's spec
 import ff_bench as FB                               # noqa: E402  the flip-flop bench's power definitions
 from ff_func import Ngspice, at, wave               # noqa: E402  libngspice binding, interpolation, ramps
+from macro_sim import bench_args, macro_dir, subckt_ports   # noqa: E402  command line, folder, ports
 
 TP, ACTS, TEDGE = FB.TP, FB.ACTS, FB.TEDGE
 WINDOW = {1: 2, 2: 2, 4: 4, 8: 8}   # measured cycles per activity (toggle every n cycles)
@@ -55,23 +56,10 @@ TMAX = 25e-12
 LEAK_RELTOL = 1e-4
 
 
-def subckt(lines, name):
-    """(first line, end line) of .subckt name and its ports (continuations joined)"""
-    for i, ln in enumerate(lines):
-        f = ln.split()
-        if len(f) >= 2 and f[0].lower() == '.subckt' and f[1] == name:
-            j = i + 1
-            while j < len(lines) and lines[j].startswith('+'):
-                f += lines[j][1:].split()
-                j += 1
-            return i, j, f[2:]
-    raise RuntimeError('no .subckt %s in the netlist' % name)
-
-
 def split_tree(text, macro, outpath):
     """the netlist with the tree's VPWR/VPB on VPWRT; returns (path, tree instance names)"""
     lines = text.split('\n')
-    i, j, ports = subckt(lines, macro)
+    ports, (i, j) = subckt_ports(text, macro)
     end = next(n for n in range(j, len(lines)) if lines[n].lower().startswith('.ends'))
     # instance lines (joined with their continuations) of the top cell
     inst, n = [], j
@@ -90,7 +78,7 @@ def split_tree(text, macro, outpath):
         cell = f[-1]
         if 'clkbuf' not in cell:
             raise RuntimeError('%s is a %s, not a clock buffer' % (f[0], cell))
-        _, _, cports = subckt(lines, cell)
+        cports, _ = subckt_ports(text, cell)
         nets = f[1:-1]
         if len(nets) != len(cports):
             raise RuntimeError('%s: %d nets for %d ports of %s' % (f[0], len(nets), len(cports), cell))
@@ -180,21 +168,15 @@ def energy(tv, iv, vdd, t0, t1):
 
 
 def main(argv):
-    opts = {'--out': None, '--pex': None, '--result': None}
-    args, it = [], iter(argv)
-    for a in it:
-        if a in opts:
-            opts[a] = next(it, None)
-        else:
-            args.append(a)
-    if len(args) != 2 or not opts['--out']:
+    a = bench_args(argv, {'--out': None, '--pex': None, '--result': None}, ['--out'])
+    if a is None:
         print(__doc__)
         return 2
-    macro, cname = args
+    macro, cname, opts = a
     outdir = os.path.abspath(opts['--out'])
     os.makedirs(outdir, exist_ok=True)
     result = os.path.abspath(opts['--result'] or os.path.join(outdir, 'result.txt'))
-    mdir = os.path.join(os.environ.get('US_OUT') or os.path.join(ROOT, 'build'), 'macros', macro)
+    mdir = macro_dir(macro)
     pex = os.path.abspath(opts['--pex'] or os.path.join(mdir, macro + '.pex.spice'))
     t0 = time.time()
     rows = []

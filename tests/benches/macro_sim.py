@@ -298,22 +298,36 @@ def judge(tv, qs, ref, vecs, tm, vdd, settle):
     return j
 
 
-def main(argv):
-    args, opts = [], {'--out': None, '--netlist': None, '--verilog': None, '--damage': None}
-    it = iter(argv)
+def bench_args(argv, opts, need):
+    """the command line of a macro bench (this one's, macro_timing.py's, macro_power.py's):
+    (MACRO, CORNER, options) with the --name value pairs of opts (their defaults as given), or
+    None when MACRO CORNER or an option named in need is missing (the caller prints its usage)"""
+    opts, args, it = dict(opts), [], iter(argv)
     for a in it:
         if a in opts:
             opts[a] = next(it, None)
         else:
             args.append(a)
-    if len(args) != 2 or not opts['--out']:
+    if len(args) != 2 or not all(opts[k] for k in need):
+        return None
+    return args[0], args[1], opts
+
+
+def macro_dir(name):
+    """the built macro's folder (under $US_OUT, or build/)"""
+    return os.path.join(os.environ.get('US_OUT') or os.path.join(ROOT, 'build'), 'macros', name)
+
+
+def main(argv):
+    a = bench_args(argv, {'--out': None, '--netlist': None, '--verilog': None, '--damage': None}, ['--out'])
+    if a is None:
         print(__doc__)
         return 2
-    name, cname = args
+    name, cname, opts = a
     outdir = os.path.abspath(opts['--out'])
     os.makedirs(outdir, exist_ok=True)
     report = os.path.join(outdir, 'report.txt')
-    mdir = os.path.join(os.environ.get('US_OUT') or os.path.join(ROOT, 'build'), 'macros', name)
+    mdir = macro_dir(name)
     netlist = os.path.abspath(opts['--netlist'] or os.path.join(mdir, name + '.pex.spice'))
     verilog = os.path.abspath(opts['--verilog'] or os.path.join(mdir, name + '.v'))
     dmg = opts['--damage']

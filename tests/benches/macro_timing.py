@@ -67,7 +67,7 @@ sys.path.insert(0, os.path.join(ROOT, 'tests'))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec                                         # noqa: E402  the library's spec
 from ff_func import at                              # noqa: E402  interpolation of a waveform
-from macro_sim import subckt_ports                  # noqa: E402  the macro's ports from its netlist
+from macro_sim import subckt_ports, bench_args, macro_dir   # noqa: E402  ports, command line, folder
 
 SEED = 14                 # the number; --seed overrides
 CONS_LOAD_POINT = 3       # constraint tables are taken at this point of the Q load index
@@ -780,21 +780,16 @@ def cpu_all():
 
 
 def simulate(argv):
-    opts = {'--lib': None, '--out': None, '--seed': str(SEED), '--pex': None, '--result': None}
-    args, it = [], iter(argv)
-    for a in it:
-        if a in opts:
-            opts[a] = next(it, None)
-        else:
-            args.append(a)
-    if len(args) != 2 or not opts['--lib'] or not opts['--out']:
+    a = bench_args(argv, {'--lib': None, '--out': None, '--seed': str(SEED), '--pex': None, '--result': None},
+                   ['--lib', '--out'])
+    if a is None:
         print(__doc__)
         return 2
-    macro, corner = args
+    macro, corner, opts = a
     outdir = os.path.abspath(opts['--out'])
     os.makedirs(outdir, exist_ok=True)
     result = os.path.abspath(opts['--result'] or os.path.join(outdir, 'result.txt'))
-    mdir = os.path.join(os.environ.get('US_OUT') or os.path.join(ROOT, 'build'), 'macros', macro)
+    mdir = macro_dir(macro)
     pex = os.path.abspath(opts['--pex'] or os.path.join(mdir, macro + '.pex.spice'))
     libpath = os.path.abspath(opts['--lib'])
     t0, c0 = time.time(), cpu_all()
