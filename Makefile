@@ -2,9 +2,13 @@
 #   make        build every cell: .mag, GDS, extraction, LEF, Verilog, merged LEF
 #   make test   sign-off of every cell; prints reports/signoff.txt
 #   make update copy the regenerated small views into cells/ (then commit)
-SHELL   := /bin/bash
 ROOT    := $(abspath .)
 B       := $(ROOT)/build
+# every recipe line runs in bash through scripts/rule_time.sh, which appends
+# its target's wall and CPU seconds to US_TIMES (the per-rule time table of
+# make test: tests/rule_times.py)
+SHELL    = $(ROOT)/scripts/rule_time.sh $@
+export US_TIMES := $(B)/times/rules.tsv
 LIB     := us_hs333
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -54,7 +58,7 @@ all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(
 # every tool, the kit (PDK=nokit or a PDK_ROOT without it is refused) and
 # FLOW_HOME, each named when missing (scripts/check_env.sh)
 check-env:
-	@$(SHELL) scripts/check_env.sh
+	@bash scripts/check_env.sh
 
 # one Magic run paints, saves, writes GDS, extracts and writes LEF/Verilog
 $(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl | check-env
@@ -123,7 +127,7 @@ update: all
 	  cmp -s <(grep -v '^timestamp ' $(B)/macros/$$n/$$n.$$e) <(grep -v '^timestamp ' macros/$$m/$$n.$$e 2>/dev/null) \
 	  || cp $(B)/macros/$$n/$$n.$$e macros/$$m/; done; done
 	@for d in $(B)/docs/datasheet_*.md; do if [ -f $$d ]; then cp $$d docs/; fi; done
-	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets regbank; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
+	@mkdir -p reports; for r in signoff family_vs_kit block_vs_kit targets regbank times; do if [ -f $(B)/reports/$$r.txt ]; then cp $(B)/reports/$$r.txt reports/; fi; done
 
 $(B)/spec/%.txt: $(SPECSRC)
 	@tclsh scripts/spec.tcl section $* $@
@@ -147,6 +151,7 @@ test:
 	@start=$$(date +%s); clean=$$([ -e $(B)/cells ] && echo 0 || echo 1); \
 	 $(MAKE) --no-print-directory test-run || exit 1; \
 	 tclsh tests/test_time.tcl $$start $$clean $$(nproc) $(B)/figures/make_test.txt; \
+	 US_JOBS="$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))" python3 tests/rule_times.py $(US_TIMES) $$start $(B) $(B)/reports/times.txt || exit 1; \
 	 tclsh tests/targets.tcl $(B)/figures $(B)/reports/targets.txt || exit 1; \
 	 cat $(B)/reports/targets.txt; \
 	 p=0; f=0; for r in $(RESULTS) $(BLOCK_RESULTS); do case "$$(head -1 $$r 2>/dev/null)" in PASS*) p=$$((p+1));; *) f=$$((f+1));; esac; done; \
