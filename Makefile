@@ -4,11 +4,11 @@
 #   make update copy the regenerated small views into cells/ (then commit)
 ROOT    := $(abspath .)
 B       := $(ROOT)/build
-# every recipe line runs in bash through scripts/rule_time.sh, which appends
-# its target's wall and CPU seconds to US_TIMES (the per-rule time table of
-# make test: tests/rule_times.py)
+# every recipe line runs in bash through scripts/rule_time.sh, which in
+# make test (US_TIMES set) appends its target's wall and CPU seconds to
+# $(TIMES), the per-rule time table's input (tests/rule_times.py)
 SHELL    = $(ROOT)/scripts/rule_time.sh $@
-export US_TIMES := $(B)/times/rules.tsv
+TIMES   := $(B)/times/rules.tsv
 LIB     := us_hs333
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -58,7 +58,7 @@ all: check-env $(foreach n,$(NAMES) $(FNAMES),$(call STAMP,$(n))) $(foreach n,$(
 # every tool, the kit (PDK=nokit or a PDK_ROOT without it is refused) and
 # FLOW_HOME, each named when missing (scripts/check_env.sh)
 check-env:
-	@bash scripts/check_env.sh
+	@/bin/bash scripts/check_env.sh
 
 # one Magic run paints, saves, writes GDS, extracts and writes LEF/Verilog
 $(B)/cells/$(LIB)__%/.done: $(PKG) scripts/cell.tcl | check-env
@@ -149,9 +149,9 @@ $(B)/reports/signoff.txt: $(RESULTS) $(BLOCK_RESULTS) tests/report.tcl us/spec.t
 # cores it is the 2-core time the spec aims at; otherwise it is noted only.
 test:
 	@start=$$(date +%s); clean=$$([ -e $(B)/cells ] && echo 0 || echo 1); \
-	 $(MAKE) --no-print-directory test-run || exit 1; \
+	 US_TIMES=$(TIMES) $(MAKE) --no-print-directory test-run || exit 1; \
 	 tclsh tests/test_time.tcl $$start $$clean $$(nproc) $(B)/figures/make_test.txt; \
-	 US_JOBS="$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))" python3 tests/rule_times.py $(US_TIMES) $$start $(B) $(B)/reports/times.txt || exit 1; \
+	 US_JOBS="$(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))" python3 tests/rule_times.py $(TIMES) $$start $(B) $(B)/reports/times.txt || exit 1; \
 	 tclsh tests/targets.tcl $(B)/figures $(B)/reports/targets.txt || exit 1; \
 	 cat $(B)/reports/targets.txt; \
 	 p=0; f=0; for r in $(RESULTS) $(BLOCK_RESULTS); do case "$$(head -1 $$r 2>/dev/null)" in PASS*) p=$$((p+1));; *) f=$$((f+1));; esac; done; \

@@ -3,14 +3,16 @@
 # names a file, appends one line for it:
 #   target  start(epoch s)  wall(s)  user(s)  sys(s)  status
 # CPU is that of the line's children, grandchildren included (bash's
-# `times`).  make passes the target first; $(shell ...) passes none.
+# `times`).  make passes the target first; $(shell ...) passes none.  The
+# line runs without US_TIMES: a make it starts (a check that runs make)
+# records nothing, its time being the line's own.
 if [ "$1" = -c ] || [ -z "$US_TIMES" ]; then
   [ "$1" = -c ] || shift
   exec /bin/bash "$@"
 fi
 t=$1; shift
 s=$EPOCHREALTIME
-/bin/bash "$@"; rc=$?
+US_TIMES= /bin/bash "$@"; rc=$?
 e=$EPOCHREALTIME
 [ -d "${US_TIMES%/*}" ] || mkdir -p "${US_TIMES%/*}"
 # `times` in this shell (a subshell would count none of the line's children)
