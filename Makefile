@@ -93,6 +93,16 @@ $(call LIBOF,$(1)): $(foreach n,$(NAMES) $(FNAMES),$(B)/char/$(1)/$(n).tbl) $(LI
 	tclsh scripts/char.tcl --lib $(1) $(NAMES) $(FNAMES)
 endef
 $(foreach c,$(CORNERS),$(eval $(call CHAR_RULE,$(c)))$(eval $(call LIB_RULE,$(c))))
+# dice_tspc_1's tables: the console command of the README typed in Magic
+# (scripts/console.sh), every corner in one run; tests/console.sh judges
+# its log instead of simulating the same command twice
+CONSOLE_CHAR := t char {us::char dice_tspc -corners {$(CORNERS)} -load {inv_1 x5}}
+$(foreach c,$(CORNERS),$(B)/char/$(c)/$(LIB)__dice_tspc_1.tbl) $(B)/char/console_char.log &: \
+    $(call STAMP,$(LIB)__dice_tspc_1) $(CHARDEPS) $(PKG) us/macro.tcl us/macro_views.tcl us/char_macro.tcl us/liberty.tcl scripts/console.sh
+	@mkdir -p $(B)/char
+	echo '$(CONSOLE_CHAR)' >$(B)/char/console_char.tcl
+	scripts/console.sh $(B) $(B) $(B)/char/console_char.log <$(B)/char/console_char.tcl
+	@grep -q '^DONE char: ' $(B)/char/console_char.log || { tail -5 $(B)/char/console_char.log; exit 1; }
 
 # schematic netlist for LVS, exported by xschem from the committed .sch
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

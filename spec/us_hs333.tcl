@@ -121,6 +121,12 @@ limits {
     # drawn (um); pins on the template's tracks (um off the nearest track);
     # the extracted macro clocked at sim_period (ns) through the sequences
     # named, every Q checked every cycle (limits ff settle, limits sim).
+    # The sequences (tests/benches/macro_sim.py says each): every D 0 and
+    # 1; each bit of the index and its complement (any two bits differ in
+    # some cycle, each way round: a swapped, tied or crossed pair fails);
+    # a lone 1 in every column (each bit captures a 1 with its neighbours
+    # in the column and the row at 0): what walk1's B cycles covered, in
+    # 2 + 2 log2 B + rows (22 instead of 68 cycles for 64 x 8).
     # The period: at ss, Q of the 64-bit macro crosses VDD/2 1.35 ns after
     # CLK and reaches logic_hi ~1.6 ns after it (two buffer levels, the
     # flip-flop, the longest Q wire), and Q is judged from settle x period:
@@ -130,7 +136,7 @@ limits {
         tree_mismatch_max 0.000
         pin_offtrack_max 0.000
         sim_period 8.0
-        sim_patterns {zeros ones checker checker_inv walk1}
+        sim_patterns {zeros ones addr walk1_cols}
         # the product's clock tree (tests/macro_skew.tcl): the largest minus
         # the smallest arrival of CLK at its flip-flops (ns, rising), in
         # ngspice on its extraction (the characterization's tree bench) and

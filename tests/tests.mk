@@ -137,14 +137,15 @@ $(T)/badinput.txt: $(PKG) tests/badinput.sh scripts/cell.tcl scripts/check_env.s
 RESULTS += $(T)/badinput.txt
 
 # the console commands typed in Magic (issue 14, tests/console.sh): us::cell
-# clkbuf 8, us::char dice_tspc, us::views inv_1 and us::views regbank return
-# their files, equal to the build's (views, .tbl files, Liberty cell groups,
-# the product's Liberty files and views: tests/macro.mk); bad input to each
+# clkbuf 8, us::views inv_1 and us::views regbank return their files, equal
+# to the build's (views, .tbl files, Liberty cell groups, the product's
+# Liberty files and views: tests/macro.mk); us::char dice_tspc, typed by the
+# build itself (the Makefile), returned its tables (its log); bad input to each
 # refused naming the culprit, nothing written.  It reads these cells' views,
 # .tbl files and the Liberty files, loads the whole package, and the spec's
 # corners, kit and flip-flop push-out (the characterizer's parts)
 CONSOLEN := $(LIB)__clkbuf_8 $(LIB)__inv_1 $(LIB)__dice_tspc_1
-$(T)/console.txt: $(foreach n,$(CONSOLEN),$(call STAMPN,$(n)) $(B)/cells/$(n)/.specify $(foreach c,$(CORNERS),$(B)/char/$(c)/$(n).tbl)) \
+$(T)/console.txt: $(foreach n,$(CONSOLEN),$(call STAMPN,$(n)) $(B)/cells/$(n)/.specify $(foreach c,$(CORNERS),$(B)/char/$(c)/$(n).tbl)) $(B)/char/console_char.log \
                   $(LIBFILES) $(B)/macros/$(LIB)__regbank_64x8/.views \
                   $(PKG) us/macro.tcl us/macro_views.tcl us/char.tcl us/char_ff.tcl us/char_macro.tcl us/liberty.tcl us/spec.tcl \
                   tests/console.sh scripts/spec.tcl $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,limits.liberty.ff_push)

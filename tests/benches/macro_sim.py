@@ -8,8 +8,18 @@ NAME     macro (build/macros/NAME/NAME.pex.spice and NAME.v, or under $US_OUT, u
 CORNER   a corner of the spec (model section, supply, temperature)
 DIR      this run's own folder (deck, .spiceinit, logs, the Verilog testbench, report.txt)
 
-The D bus is driven through the spec's sequences (limits macro sim_patterns, in that order:
-zeros ones checker checker_inv walk1) at the period limits macro sim_period (ns).  Cycle k
+The D bus is driven through the spec's sequences (limits macro sim_patterns, in that order)
+at the period limits macro sim_period (ns).  The sequences (B bits, R rows, i = column x R + row):
+  zeros, ones    every D 0, every D 1
+  checker        D[i] = i mod 2; checker_inv its complement
+  addr           for each bit k of the index (k = 0 .. log2 B - 1): D[i] = bit k of i, then its
+                 complement.  Any two bits differ in some cycle, each way round: a swapped, tied
+                 or crossed pair of bits fails (k = 0 is checker, checker_inv)
+  walk1          a single 1 on D[0], D[1], ... D[B-1] (B cycles)
+  walk1_cols     a single 1 in every column, walking up its rows, each column one row ahead of
+                 its left neighbour (R cycles): every bit captures a 1 while its neighbours in
+                 the column and in the row hold 0, as in walk1
+Cycle k
 starts with the rising CLK edge that captures vector k; CLK falls at half period and D moves
 to the next vector at three quarters, so D is a quarter period away from both clock edges.
 A cycle before the first edge lets the circuit settle from its operating point; Q is unknown
@@ -36,7 +46,7 @@ import spec                                         # noqa: E402  the library's 
 from ff_func import Ngspice, at, wave               # noqa: E402  libngspice binding, interpolation, ramps
 
 SLEW = 0.1e-9        # CLK and D transition time (s): a buffered on-chip edge, not an ideal step
-PATTERNS = ('zeros', 'ones', 'checker', 'checker_inv', 'walk1')
+PATTERNS = ('zeros', 'ones', 'checker', 'checker_inv', 'addr', 'walk1', 'walk1_cols')
 
 
 def subckt_ports(text, name):
@@ -98,8 +108,9 @@ def damage(text, name, kind, nbits, outdir):
     return path, desc, bits
 
 
-def vectors(names, nbits):
-    """[(pattern name, D vector as a list of bits, D[0] first)]"""
+def vectors(names, nbits, rows):
+    """[(pattern name, D vector as a list of bits, D[0] first)]; rows: the macro's rows (D[i] is
+    in column i // rows, row i % rows)"""
     out = []
     for p in names:
         if p == 'zeros':
@@ -110,8 +121,16 @@ def vectors(names, nbits):
             out.append((p, [i % 2 for i in range(nbits)]))
         elif p == 'checker_inv':                   # D[0..] = 1010...
             out.append((p, [1 - i % 2 for i in range(nbits)]))
+        elif p == 'addr':                          # bit k of the index, then its complement
+            for k in range(max(1, (nbits - 1).bit_length())):
+                v = [(i >> k) & 1 for i in range(nbits)]
+                out += [(p, v), (p, [1 - b for b in v])]
         elif p == 'walk1':                         # a single 1 on D[0], D[1], ... D[B-1]
             out += [(p, [int(i == j) for i in range(nbits)]) for j in range(nbits)]
+        elif p == 'walk1_cols':                    # cycle j: column c's 1 on row (j + c) mod rows
+            if rows < 1 or nbits % rows:
+                raise RuntimeError('walk1_cols: %d bits do not fill %d rows' % (nbits, rows))
+            out += [(p, [int(i % rows == (j + i // rows) % rows) for i in range(nbits)]) for j in range(rows)]
         else:
             raise RuntimeError("unknown pattern '%s' in the spec's limits macro sim_patterns (known: %s)"
                                % (p, ' '.join(PATTERNS)))
@@ -313,6 +332,16 @@ def bench_args(argv, opts, need):
     return args[0], args[1], opts
 
 
+def figure(mdir, name, key):
+    """an integer figure of the built macro (its .figures file, us::macro's)"""
+    path = os.path.join(mdir, name + '.figures')
+    for ln in open(path):
+        f = ln.split()
+        if len(f) == 2 and f[0] == key:
+            return int(f[1])
+    raise RuntimeError('no %s in %s' % (key, path))
+
+
 def macro_dir(name):
     """the built macro's folder (under $US_OUT, or build/)"""
     return os.path.join(os.environ.get('US_OUT') or os.path.join(ROOT, 'build'), 'macros', name)
@@ -344,7 +373,7 @@ def main(argv):
         nbits = bus(ports, 'D')
         if bus(ports, 'Q') != nbits or nbits == 0:
             raise RuntimeError('%d D ports but %d Q ports' % (nbits, bus(ports, 'Q')))
-        vecs = vectors(spec.split(spec.get('limits', 'macro', 'sim_patterns')), nbits)
+        vecs = vectors(spec.split(spec.get('limits', 'macro', 'sim_patterns')), nbits, figure(mdir, name, 'rows'))
         if not vecs:
             raise RuntimeError('limits macro sim_patterns names no sequence')
         if dmg:
