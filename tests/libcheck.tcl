@@ -346,7 +346,7 @@ proc part_resim {dir c out cells} {
         set cells [resim_group $P $c $k $n]
     }
     set T0 $::T0
-    set deck "* libcheck re-simulation, corner $c: $cells\n.lib \"[us::spec::modellib]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
+    set deck "* libcheck re-simulation, corner $c: $cells\n.lib \"[us::spec::models [dict get $cc models] [file rootname $out]]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
     append deck "Vdd vdd 0 dc $vdd\n"
     set meas ""; set tend 0.0; set b 0
     set benches {}
@@ -406,7 +406,7 @@ proc part_ff {dir c out cells} {
     set FF_HOLDT $::FF_HOLDT
     set cc [us::spec::corner $c]; set vdd [dict get $cc vdd]
     set h [expr {0.5 * $vdd}]
-    set deck "* libcheck flip-flop benches, corner $c: $cells\n.lib \"[us::spec::modellib]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
+    set deck "* libcheck flip-flop benches, corner $c: $cells\n.lib \"[us::spec::models [dict get $cc models] [file rootname $out]]\" [dict get $cc models]\n.temp [dict get $cc temp]\n"
     append deck "Vdd vdd 0 dc $vdd\n"
     set meas ""; set tend 0.0; set b 0
     set FFB {}

@@ -269,7 +269,7 @@ proc bench_inv {cell c scratch dutpex loadpex vfile} {
     append meas "meas tran tfall trig v($outn) val=$v80 fall=1 targ v($outn) val=$v20 fall=1\n"
     append meas "meas tran trise trig v($outn) val=$v20 rise=1 targ v($outn) val=$v80 rise=1\n"
     set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
-        @MODELLIB@ $::MODELLIB @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
+        @MODELLIB@ [us::spec::models [dict get $c models] $scratch] @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
         @TEMP@ [dict get $c temp] @VDD@ $vdd @IN@ $inn @PWL@ [join $pwl] \
         @DUT@ [instance XDUT $dname $dports vpwr] @NLOAD@ $::INV_NLOAD \
         @LOADS@ [string trimright $loads] @TSTEP@ $::INV_TSTEP @TSTOP@ $tstop \
@@ -330,7 +330,7 @@ proc bench_conb {cell c scratch dutpex loadpex vfile} {
         append leakprint "let lk_$n = v(leak_$n)\nprint lk_$n\n"
     }
     set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
-        @MODELLIB@ $::MODELLIB @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
+        @MODELLIB@ [us::spec::models [dict get $c models] $scratch] @LOADPEX@ $loadpex @DUTPEX@ $dutpex \
         @TEMP@ [dict get $c temp] @VDD@ $vdd @TRAMP@ $::CONB_TRAMP \
         @DUT@ [instance XDUT $dname $dports vpwr] \
         @LOADS@ [string trimright $loads] \
@@ -381,7 +381,7 @@ proc bench_supply {kind cell c scratch dutpex} {
         set ac "ac lin 1 $::DECAP_FREQ $::DECAP_FREQ\nlet cap = -imag(i(vpwr))/(2*pi*$::DECAP_FREQ)\nprint cap"
     }
     set deck [string map [list @CELL@ $cell @CORNER@ [dict get $c models] \
-        @MODELLIB@ $::MODELLIB @DUTPEX@ $dutpex @TEMP@ [dict get $c temp] \
+        @MODELLIB@ [us::spec::models [dict get $c models] $scratch] @DUTPEX@ $dutpex @TEMP@ [dict get $c temp] \
         @VDD@ $vdd @DUT@ [instance XDUT $dname $dports vpwr] @AC@ $ac] \
         [readfile [file join $::BENCH supply.sp.in]]]
     set r [run_spice $scratch supply $deck]
@@ -481,7 +481,7 @@ if {$kind in {inv conb} && ![file exists $loadpex]} {
 set result [file normalize $result]
 # the limits and the model library from the spec: an error there (a
 # missing key, PDK_ROOT unset) is a FAIL that names it
-if {[catch {read_limits; set MODELLIB [us::spec::modellib]} err]} {
+if {[catch {read_limits; us::spec::modellib} err]} {
     file mkdir [file dirname $result]
     writefile $result "FAIL spec: $err\n"
     puts "FAIL spec: $err"

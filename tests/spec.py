@@ -101,6 +101,42 @@ def modellib():
     return os.path.join(os.environ['PDK_ROOT'], get('kit', 'pdk'), get('kit', 'models'))
 
 
+def models(section, outdir):
+    """the file outdir/models_<section>.lib holding that section of the kit's model library
+    alone (.lib <section> .. .endl, each .include made absolute): what ngspice loads for
+    `.lib <kit library> <section>`, but ngspice reads every section of a library it is given
+    (~7 s for sky130A's, 0.3 s for one section).  Written when missing or different; us/spec.tcl's
+    us::spec::models writes the same text."""
+    import re
+    lib = modellib()
+    out, on = [], False
+    for ln in open(lib).read().split('\n'):
+        f = [x.lower() for x in ln.split()[:2]]
+        if f == ['.lib', section]:
+            on = True
+        if not on:
+            continue
+        m = re.match(r'^\s*\.inc(lude)?\s+"?([^"\s]+)"?\s*$', ln, re.I)
+        if m:
+            ln = '.include "%s"' % os.path.join(os.path.dirname(lib), m.group(2))
+        elif re.match(r'^\s*\.lib\s', ln, re.I) and f != ['.lib', section]:
+            raise RuntimeError('section %s of %s calls another library (%s): not copied' % (section, lib, ln))
+        out.append(ln)
+        if f == ['.endl', section]:
+            break
+    if not out or [x.lower() for x in out[-1].split()[:2]] != ['.endl', section]:
+        raise RuntimeError("no section '%s' (.lib %s .. .endl %s) in %s" % (section, section, section, lib))
+    text = '* section %s of %s (us::spec::models)\n%s\n' % (section, lib, '\n'.join(out))
+    path = os.path.join(outdir, 'models_%s.lib' % section)
+    if os.path.exists(path) and open(path).read() == text:
+        return path
+    os.makedirs(outdir, exist_ok=True)
+    with open(path + '.tmp', 'w') as f:
+        f.write(text)
+    os.replace(path + '.tmp', path)
+    return path
+
+
 def write_figures(fpath, figs, source):
     """Measured figures for the targets: one 'key value source' line each
     (value '-' and a note in place of source: not measured)."""

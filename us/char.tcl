@@ -525,9 +525,11 @@ proc us::ch::interp {i1 i2 vals x y} {
 proc us::ch::modellib {} {
     return [us::spec::modellib]
 }
-proc us::ch::deck_head {name corner cin} {
+# (the corner's section of the kit's models, copied into the run folder:
+# us::spec::models)
+proc us::ch::deck_head {name corner cin rundir} {
     set txt "* us::char bench $name $corner (generated)\n"
-    append txt ".lib \"[modellib]\" [dict get $cin lib]\n"
+    append txt ".lib \"[us::spec::models [dict get $cin lib] $rundir]\" [dict get $cin lib]\n"
     append txt ".temp [dict get $cin temp]\n"
     if {[llength [cfg options]]} { append txt ".options [join [cfg options]]\n" }
     return $txt
@@ -622,7 +624,7 @@ proc us::ch::run {name corner fs cls sub ports ndev load} {
 # leakage (and output levels) of cells without an arc
 proc us::ch::run_none {T name corner cin fs sub ports rundir {consts {}}} {
     set vdd [dict get $cin vdd]
-    set deck [deck_head $name $corner $cin]
+    set deck [deck_head $name $corner $cin $rundir]
     append deck ".include \"[dict get $fs pex]\"\n"
     append deck "Vvdd vdd 0 dc $vdd\n"
     # outputs of a tie cell float (no load: its DC state is the one we want)
@@ -661,7 +663,7 @@ proc us::ch::run_arc {T name corner cin fs cls sub ports rundir load} {
     # their own supply vdd_l) hangs on the output through Rfo, open (1e15
     # Ohm, inputs held low by Rtie) for the grid, closed (1 mOhm, C_m ~ 0)
     # for the fanout cross-check; Vfo senses the charge it takes.
-    set deck [deck_head $name $corner $cin]
+    set deck [deck_head $name $corner $cin $rundir]
     append deck ".include \"[dict get $fs pex]\"\n"
     if {$lname ne $name} { append deck ".include \"[dict get $lfs pex]\"\n" }
     append deck "Vsup_m vdd_m 0 dc $vdd\n"

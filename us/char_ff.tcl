@@ -339,7 +339,7 @@ proc us::ch::ff_bench {name corner cin fs cls sub ports rundir} {
     set vdd [dict get $cin vdd]
     lassign [fn_drive $name] fn drive
     set clk [dict get $cls clk]; set dpin [dict get $cls d]; set q [dict get $cls out]
-    set deck [deck_head $name $corner $cin]
+    set deck [deck_head $name $corner $cin $rundir]
     append deck ".include \"[dict get $fs pex]\"\n"
     append deck "Vsup_m vdd_m 0 dc $vdd\n"
     append deck "Vclk_m clks_m 0 pwl(0 0 1 0)\nVisc_m clks_m clk_m 0\n"

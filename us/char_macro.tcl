@@ -172,7 +172,7 @@ proc us::ch::macro_tree {name corner cin P ffcell rundir} {
         set r [expr {$s / ([cfg th_hi] - [cfg th_lo])}]
         lappend pts [expr {$t0*$ns}] 0 [expr {($t0+$r)*$ns}] $vdd [expr {$t1*$ns}] $vdd [expr {($t1+$r)*$ns}] 0
     }
-    set deck [deck_head $name $corner $cin]
+    set deck [deck_head $name $corner $cin $rundir]
     # KLU: the sparse solver for a netlist of thousands of nodes
     append deck ".options klu\n"
     append deck ".include \"[dict get $fs pex]\"\n"

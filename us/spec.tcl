@@ -75,6 +75,44 @@ proc us::spec::modellib {} {
     return [file join $::env(PDK_ROOT) [us::spec kit pdk] [us::spec kit models]]
 }
 
+# us::spec::models section dir -- the file dir/models_<section>.lib holding
+# that section of the kit's model library alone (.lib <section> .. .endl,
+# each .include made absolute): the same lines ngspice loads for
+# `.lib <kit library> <section>`, but ngspice reads every section of a
+# library it is given (~7 s for sky130A's, 0.3 s for one section).
+# Written when missing or different; a deck says `.lib "<file>" <section>`.
+proc us::spec::models {section dir} {
+    set lib [modellib]
+    if {[catch {open $lib r} h]} { error "no model library $lib" }
+    set txt [read $h]; close $h
+    set out {}; set on 0
+    foreach ln [split $txt \n] {
+        set f [string tolower [lrange [regexp -all -inline {\S+} $ln] 0 1]]
+        if {$f eq [list .lib $section]} { set on 1 }
+        if {!$on} continue
+        if {[regexp -nocase {^\s*\.inc(lude)?\s+"?([^"\s]+)"?\s*$} $ln -> - inc]} {
+            set ln ".include \"[file join [file dirname $lib] $inc]\""
+        } elseif {[regexp -nocase {^\s*\.lib\s} $ln] && $f ne [list .lib $section]} {
+            error "section $section of $lib calls another library ($ln): not copied"
+        }
+        lappend out $ln
+        if {$f eq [list .endl $section]} break
+    }
+    if {![llength $out] || [string tolower [lrange [regexp -all -inline {\S+} [lindex $out end]] 0 1]] ne [list .endl $section]} {
+        error "no section '$section' (.lib $section .. .endl $section) in $lib"
+    }
+    set txt "* section $section of $lib (us::spec::models)\n[join $out \n]\n"
+    set file [file join $dir models_$section.lib]
+    if {[file exists $file]} {
+        set h [open $file r]; set old [read $h]; close $h
+        if {$old eq $txt} { return $file }
+    }
+    file mkdir $dir
+    set h [open $file.tmp w]; puts -nonewline $h $txt; close $h
+    file rename -force $file.tmp $file
+    return $file
+}
+
 # the OpenRCX rule file of an RC corner
 proc us::spec::rcrules {rc} {
     return [file join $::env(PDK_ROOT) [us::spec kit pdk] [us::spec rc $rc rules]]

@@ -148,7 +148,7 @@ class Bench:
             strikes.append('BS_%s %s 0 I = v(q_%s)*1e-15/(%g-%g)*(exp(-max(time-v(t0c)*1e-9,0)/%g)'
                            '-exp(-max(time-v(t0c)*1e-9,0)/%g))' % (n, n, n, TF, TR, TF, TR))
         pclk, pd = self.power_stimulus()
-        deck = ['* ff_bench.py: %s %s' % (cell, corner), '.lib "%s" %s' % (F.MODELLIB, c['lib']),
+        deck = ['* ff_bench.py: %s %s' % (cell, corner), '.lib "%s" %s' % (F.spec.models(c['lib'], scratch), c['lib']),
                 '.temp %s' % c['temp'],
                 'VPWR VPWR 0 %s' % v, 'VGND VGND 0 0', 'VLD VLD 0 %s' % v,
                 'VCK VCK 0 %s' % v, 'VCK0 VCK0 0 %s' % v, 'VDS VDS 0 %s' % v, 'VDS0 VDS0 0 %s' % v,

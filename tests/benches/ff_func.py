@@ -23,7 +23,6 @@ sys.path.insert(0, os.path.join(ROOT, 'tests'))
 import spec                                         # noqa: E402  the library's spec (limits, corners)
 
 BENCH = os.path.join(ROOT, 'tests', 'benches', 'ff_tb.sp.in')
-MODELLIB = spec.modellib()
 RCFILE = os.path.join(os.environ['PDK_ROOT'], spec.get('kit', 'pdk'), 'libs.tech', 'xschem', 'xschemrc')
 
 
@@ -184,7 +183,7 @@ class Bench:
                            '-exp(-max(time-v(t0c)*1e-9,0)/%g))' % (n, n, n, TF, TR, TF, TR))
         text = open(BENCH).read()
         fclk, fd, self.fbits, self.fdis = self.func_stimulus()
-        for k, v in dict(CLKPWL=spwl(fclk, self.vdd), DPWL=spwl(fd, self.vdd), CELL=cell, CORNER=self.c['lib'], MODELLIB=MODELLIB, TEMP=self.c['temp'],
+        for k, v in dict(CLKPWL=spwl(fclk, self.vdd), DPWL=spwl(fd, self.vdd), CELL=cell, CORNER=self.c['lib'], MODELLIB=spec.models(self.c['lib'], outdir), TEMP=self.c['temp'],
                          VDD='%.2f' % self.vdd, DUT=dut, STRIKES='\n'.join(strikes),
                          TR='%g' % TR, TF='%g' % TF).items():
             text = text.replace('@%s@' % k, str(v))

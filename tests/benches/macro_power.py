@@ -196,7 +196,7 @@ def main(argv):
         tstop = ncyc * TP
         load = spec.num('block_sdc', 'load') * 1e-12
         v = '%.4f' % vdd
-        deck = ['* macro_power.py: %s %s' % (macro, cname), '.lib "%s" %s' % (spec.modellib(), c['models']),
+        deck = ['* macro_power.py: %s %s' % (macro, cname), '.lib "%s" %s' % (spec.models(c['models'], outdir), c['models']),
                 '.temp %s' % c['temp'], '.options klu', '.include "%s"' % net,
                 'VPWR vpwr 0 %s' % v, 'VPWRT vpwrt 0 %s' % v, 'VGND vgnd 0 0',
                 'VCK vck 0 %s' % v, 'VCK0 vck0 0 %s' % v, 'VDS vds 0 %s' % v, 'VDS0 vds0 0 %s' % v,

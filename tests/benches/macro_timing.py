@@ -387,7 +387,7 @@ class Sim:
             raise RuntimeError('ports of %s: %s' % (macro, ' '.join(sorted(set(ports) ^ set(conn)))))
         self.bits = sorted(bits)
         out = ['* macro_timing.py: %s corner %s' % (macro, corner),
-               '.lib "%s" %s' % (spec.modellib(), self.c['models']),
+               '.lib "%s" %s' % (spec.models(self.c['models'], outdir), self.c['models']),
                '.temp %s' % self.c['temp'],
                '.options klu reltol=%g trtol=%g' % (RELTOL, TRTOL),
                '.include "%s"' % netlist,
