@@ -74,8 +74,19 @@ namespace eval us {
         w_buf 0.3  w_tries 5  settle_tol 0.005
         # transient step ceiling: tmax = max(tmax_min, tr/tmax_div), tr = the
         # smaller output transition measured at the same load one slew lower
-        # (first row: tau)
-        tmax_div 50  tmax_min 0.0002
+        # (first row: tau / tmax_div); the row cells' arc benches take
+        # tr/arc_tmax_div from the second row on (against tr/50: tr/20 moved
+        # no delay or transition of inv_1, buf_16, clkbuf_16 at tt by more
+        # than 0.2 %, with 2.4x fewer steps; tau, a poor guess at light
+        # loads, keeps /50: at /12 4 ps transitions moved 1.1 %)
+        tmax_div 50  tmax_min 0.0002  arc_tmax_div 20
+        # the arc benches' input has a corner (flat both sides) i_bp ns before
+        # each static-current sample: ngspice's backward-Euler step after it
+        # ends the trapezoidal ringing that, at coarse steps, made the sample
+        # +3e-7 A instead of -7e-9 A (inv_1 tt at 4.75 ps: an energy 4 % off;
+        # the tr/50 steps too: clkbuf_1 ss energies up to 6.6 % off those at
+        # tr/200); less than w_base
+        i_bp 0.01
         # flip-flops (us/char_ff.tcl): clock-to-Q allowance in the settle
         # window (ns, tt; scaled like r_drive; the setup/hold push-out factor
         # is the spec's limits liberty ff_push), bisection resolution (ns),
@@ -84,11 +95,21 @@ namespace eval us {
         ff_w_cq 0.6  ff_bisect_tol 0.002
         ff_cons_idx {1 4}  ff_cons_load 3
         # step ceiling floor for the flip-flop benches (ns): their transients
-        # are long and the solver's own error control sets the steps near
-        # the edges.  (A 20 ps floor for the constraint runs was 3x faster
-        # and moved msdff_1's setup/hold by <= 5 ps, but put dice_tspc_1's
-        # tt hold of 1 at -0.158 ns, where libcheck's 2 ps bench captures 0.)
+        # are long.  (Not the solver's error control but this floor sets the
+        # steps at Q's edges: a 10 ps floor moved msdff_1's tt Q transitions
+        # by 4.6 %, 20 ps by 20 %.)
         ff_tmax_min 0.005
+        # the cells' setup/hold runs: 10 ps moved no entry of msdff_1 and
+        # dice_tspc_1 (tt) by more than 1.5 ps (dice_tspc_1's hold of 1:
+        # -0.1518 -> -0.1508 ns).  (A 20 ps floor was 3x faster and moved
+        # msdff_1's by <= 5 ps, but put dice_tspc_1's tt hold of 1 at -0.158
+        # ns, where libcheck's 2 ps bench captures 0.)
+        ff_cons_tmax_min 0.01
+        # the cells' setup/hold bisection starts +-ff_bracket ns about the
+        # value the entries found so far predict, doubled outward until
+        # bracketed (at most +-W/2, as without a guess): 216-221 runs instead
+        # of 266 per flip-flop and corner, the same ff_bisect_tol
+        ff_bracket 0.016
         # flip-flop leakage: CLK-low hold after each capture (ns).  dice_tspc_1's
         # stack-node tail: 400 nA 1 ns after CLK falls, 1.8 nA at 100 ns,
         # 0.27 nA settled (tt, extracted)
@@ -418,8 +439,11 @@ proc us::ch::arc_tran {p inv vdd slew_ns c_pf W_ns tmax {extra {}}} {
     set t2 [expr {$tl + $ramp + $W_ns}]
     set tend [expr {$t2 + $ramp + $W_ns}]
     if {$c_pf ne ""} { sp "alter C_$p [format %.6g [expr {$c_pf * 1e-12}]]" }
-    sp "alter @vin_$p\[pwl\] = \[ [pwl [list 0 0 [expr {$tl*$ns}] 0 [expr {($tl+$ramp)*$ns}] $vdd \
-        [expr {$t2*$ns}] $vdd [expr {($t2+$ramp)*$ns}] 0]] \]"
+    # a corner i_bp before each static-current sample (charcfg)
+    set bp [cfg i_bp]
+    set pw [list 0 0 [expr {$tl*$ns}] 0 [expr {($tl+$ramp)*$ns}] $vdd [expr {($t2-$bp)*$ns}] $vdd \
+        [expr {$t2*$ns}] $vdd [expr {($t2+$ramp)*$ns}] 0 [expr {($tend-$bp)*$ns}] 0]
+    sp "alter @vin_$p\[pwl\] = \[ [pwl $pw] \]"
     # run a little past the last measurement time.  (ngspice may report
     # "Timestep too small ... aborted" for a round-off sized last step at the
     # stop time; the measurements end 10 ps earlier and are checked, so a
@@ -471,8 +495,9 @@ proc us::ch::arc_point {b slew c tr_est} {
     set d [dict get $b drive]
     set tau [expr {[cfg r_drive] / $d * [dict get $b rfac] * ($c + [cfg c_self] * $d)}]
     set W [expr {[cfg w_base] + [cfg w_tau] * $tau + ([dict get $b inv] ? 0 : [cfg w_buf])}]
-    if {$tr_est eq ""} { set tr_est $tau }
-    set tmax [expr {max([cfg tmax_min], $tr_est / [cfg tmax_div])}]
+    # (the first row: tau / tmax_div, charcfg)
+    set tmax [expr {$tr_est eq "" ? $tau / [cfg tmax_div] : $tr_est / [cfg arc_tmax_div]}]
+    set tmax [expr {max([cfg tmax_min], $tmax)}]
     for {set k 0} {$k < [cfg w_tries]} {incr k} {
         set r [arc_tran m [dict get $b inv] $vdd $slew $c $W $tmax]
         if {[llength $r]} break
@@ -727,7 +752,7 @@ proc us::ch::run_arc {T name corner cin fs cls sub ports rundir load} {
         # step ceiling from the grid's output transition at this slew, smallest load
         set fi [cfg fanout_slew]
         set ftr [expr {min([lindex $tab(rise_transition) $fi 0], [lindex $tab(fall_transition) $fi 0])}]
-        set ftmax [expr {max([cfg tmax_min], $ftr / [cfg tmax_div])}]
+        set ftmax [expr {max([cfg tmax_min], $ftr / [cfg arc_tmax_div])}]
         set fo {}
         for {set k 0} {$k < [cfg w_tries]} {incr k} {
             set fo [arc_tran m $inv $vdd $fslew 1e-9 $W $ftmax {"meas tran qfo integ i(vfo) from=0 to=@T2@"}]

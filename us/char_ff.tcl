@@ -256,17 +256,42 @@ proc us::ch::ff_capture_run {b cslew dslew c clkstarts W d tend tmax v what} {
 # insertion delay (ns) before this flip-flop, counted in the clock-to-Q the
 # push is judged on (a macro's CLK pin to Q, us/char_macro.tcl): the limit
 # is ff_push x (ins + relaxed) - ins; 0 for the cell alone
-proc us::ch::ff_constraint {b cslew dslew c W v mode tmax {ins 0}} {
+proc us::ch::ff_constraint {b cslew dslew c W v mode tmax {ins 0} {guess ""}} {
     set ref [ff_capture $b $cslew $dslew $c $W $v ref "" $tmax]
     if {$ref eq ""} { error "[dict get $b name] [dict get $b corner]: relaxed capture of $v failed (CLK slew $cslew, D slew $dslew)" }
     set lim [expr {[us::spec limits liberty ff_push] * ($ref + $ins) - $ins}]
-    set pass [expr {$W / 2.0}]
-    set fail [expr {-$W / 2.0}]
-    foreach {x want} [list $pass 1 $fail 0] {
-        set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
-        set ok [expr {$cq ne "" && $cq <= $lim}]
-        if {$ok != $want} {
-            error "[dict get $b name] [dict get $b corner]: $mode of $v not bracketed by ±[format %.3f $pass] ns (CLK slew $cslew, D slew $dslew)"
+    set half [expr {$W / 2.0}]
+    set what "[dict get $b name] [dict get $b corner]: $mode of $v not bracketed by ±[format %.3f $half] ns (CLK slew $cslew, D slew $dslew)"
+    if {$guess eq ""} {
+        set pass $half
+        set fail [expr {-$half}]
+        foreach {x want} [list $pass 1 $fail 0] {
+            set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
+            set ok [expr {$cq ne "" && $cq <= $lim}]
+            if {$ok != $want} { error $what }
+        }
+    } else {
+        # a neighbouring entry's value: bracket it by ff_bracket either
+        # side, the step doubled outward until bracketed, at most to ±W/2
+        set guess [expr {min(max($guess, -$half), $half)}]
+        set fail ""
+        set h [cfg ff_bracket]
+        while {1} {
+            set x [expr {min($guess + $h, $half)}]
+            set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
+            if {$cq ne "" && $cq <= $lim} { set pass $x; break }
+            if {$x >= $half} { error $what }
+            set fail $x
+            set h [expr {2 * $h}]
+        }
+        set h [cfg ff_bracket]
+        while {$fail eq ""} {
+            set x [expr {max($guess - $h, -$half)}]
+            set cq [ff_capture $b $cslew $dslew $c $W $v $mode $x $tmax]
+            if {$cq eq "" || $cq > $lim} { set fail $x; break }
+            if {$x <= -$half} { error $what }
+            set pass $x
+            set h [expr {2 * $h}]
         }
     }
     while {$pass - $fail > [cfg ff_bisect_tol]} {
@@ -352,6 +377,19 @@ proc us::ch::ff_bench {name corner cin fs cls sub ports rundir} {
     return [dict create name $name corner $corner vdd $vdd drive $drive rfac $rfac]
 }
 
+# a first guess for the next constraint entry from those found (rows: the
+# CLK slews done, row: this one so far): the entry before it in the row,
+# moved by the step the row before took there; "" for the first entry (or
+# ff_bracket 0)
+proc us::ch::cons_guess {rows row} {
+    if {[cfg ff_bracket] <= 0} { return "" }
+    set j [llength $row]
+    if {![llength $rows]} { return [expr {$j ? [lindex $row end] : ""}] }
+    set up [lindex $rows end $j]
+    if {!$j} { return $up }
+    return [expr {[lindex $row end] + $up - [lindex $rows end [expr {$j - 1}]]}]
+}
+
 proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
     set vdd [dict get $cin vdd]
     lassign [fn_drive $name] fn drive
@@ -387,7 +425,7 @@ proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
         foreach key {setup_rise setup_fall hold_rise hold_fall} { set cons($key) {} }
         foreach ic $ci {
             set cs [lindex $slews $ic]
-            set tmax [expr {max([cfg ff_tmax_min], [lindex $tab(rise_transition) $ic [cfg ff_cons_load]] / [cfg tmax_div])}]
+            set tmax [expr {max([cfg ff_cons_tmax_min], [lindex $tab(rise_transition) $ic [cfg ff_cons_load]] / [cfg tmax_div])}]
             foreach key {setup_rise setup_fall hold_rise hold_fall} { set r($key) {} }
             foreach id $ci {
                 set ds [lindex $slews $id]
@@ -396,10 +434,9 @@ proc us::ch::run_ff {T name corner cin fs cls sub ports rundir} {
                 set W [expr {[ff_window $b $c] + 2 * $ds / ([cfg th_hi] - [cfg th_lo])}]
                 # Liberty rise_constraint = D rising: setup captures 1,
                 # hold protects a captured 0 from D rising after the edge
-                lappend r(setup_rise) [num [ff_constraint $b $cs $ds $c $W 1 setup $tmax]]
-                lappend r(setup_fall) [num [ff_constraint $b $cs $ds $c $W 0 setup $tmax]]
-                lappend r(hold_rise)  [num [ff_constraint $b $cs $ds $c $W 0 hold $tmax]]
-                lappend r(hold_fall)  [num [ff_constraint $b $cs $ds $c $W 1 hold $tmax]]
+                foreach {key v mode} {setup_rise 1 setup setup_fall 0 setup hold_rise 0 hold hold_fall 1 hold} {
+                    lappend r($key) [num [ff_constraint $b $cs $ds $c $W $v $mode $tmax 0 [cons_guess $cons($key) $r($key)]]]
+                }
             }
             foreach key {setup_rise setup_fall hold_rise hold_fall} { lappend cons($key) $r($key) }
         }
