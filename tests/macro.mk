@@ -53,8 +53,9 @@ $(T)/$(1)/lef.txt: $(call MSTAMP,$(1)) $(MPINDEP)
 $(T)/$(1)/pin_damage.txt: $(call MSTAMP,$(1)) $(MPINDEP) tests/macro_damage.sh tests/macro_damage.py
 	US_OUT=$(B) tests/macro_damage.sh $(1) $$@ || { cat $$@; exit 1; }
 # 3: ngspice on the extraction with parasitic C at each corner of the spec:
-# zeros, ones, checkerboards and a walking one clocked through CLK, every Q
-# checked every cycle against the Verilog model (iverilog)
+# the spec's sequences (zeros, ones, each index bit and its complement, a
+# lone 1 per column) clocked through CLK, every Q checked every cycle
+# against the Verilog model (iverilog)
 $(T)/$(1)/sim_%.txt: $(call MSTAMP,$(1)) $(call MVIEWSOF,$(1)) tests/macrosim.sh tests/benches/macro_sim.py tests/benches/ff_func.py $(SPECPY) \
     $(call SPEC,limits.macro) $(call SPEC,limits.ff) $(call SPEC,limits.sim) $(call SPEC,corners) $(call SPEC,kit) $(call SPEC,block_sdc)
 	US_OUT=$(B) tests/macrosim.sh $(1) $$* $$@ || { cat $$@; exit 1; }

@@ -21,7 +21,7 @@ import time
 STAGES = [
     ("console", r"^test/(console|badinput|macro_badinput)\.txt$"),
     ("macro characterization", r"^(char/[^/]+/us_hs333__regbank[^/]*\.tbl|lib/us_hs333__regbank.*\.lib|macros/[^/]+/\.views)$"),
-    ("macro re-simulation", r"^test/us_hs333__regbank[^/]*/(macro_timing|macro_power|lib_power)"),
+    ("macro re-simulation, power", r"^test/us_hs333__regbank[^/]*/(macro_timing|macro_power|lib_power)"),
     ("macro sims", r"^test/(us_hs333__regbank[^/]*/sim_|macro_damage/sim)"),
     ("macro build", r"^(macros/|png/us_hs333__regbank)"),
     ("macro checks", r"^(test/us_hs333__regbank|test/macro_damage/|reports/regbank|figures/regbank)"),
@@ -30,7 +30,7 @@ STAGES = [
     ("characterization", r"^(char/|lib/|cells/[^/]+/\.specify$)"),
     ("Liberty checks", r"^test/(libcheck|lib_equal)"),
     ("flip-flop benches", r"^(test/ffb/|kit/|test/ff_|figures/ff|test/us_hs333__(msdff|dice_tspc|cpser)_[0-9]+/sim_)"),
-    ("cells", r"^(cells/|png/|lef/|platform/|spec/)"),
+    ("cells", r"^(cells/|png/|lef/|platform/|spec/|check-env$)"),
     ("cell checks", r"^test/"),
     ("reports", r"^(reports/|figures/)"),
 ]
@@ -111,23 +111,23 @@ def main(argv):
         % ((end - start) / 60, cpu_all / 60, len(rows), "" if not bad else " (%d recipe lines failed)" % bad),
         "",
         "By stage (wall: the sum of its rules' wall times; span: its first start to its last end; min)",
-        "%-24s %5s %9s %9s %13s" % ("stage", "rules", "wall", "CPU", "span"),
+        "%-28s %5s %9s %9s %13s" % ("stage", "rules", "wall", "CPU", "span"),
     ]
     for st, (n, w, c, s, e) in sorted(stages.items(), key=lambda kv: -kv[1][2]):
-        lines.append("%-24s %5d %9.1f %9.1f %6.1f-%6.1f" % (st, n, w / 60, c / 60, (s - start) / 60, (e - start) / 60))
+        lines.append("%-28s %5d %9.1f %9.1f %6.1f-%6.1f" % (st, n, w / 60, c / 60, (s - start) / 60, (e - start) / 60))
     lines += ["", "Every rule of 20 s or more, wall or CPU (seconds; start: minutes into the run)",
-              "%-24s %-58s %8s %8s %6s" % ("stage", "rule (under build/)", "wall", "CPU", "start")]
+              "%-28s %-58s %8s %8s %6s" % ("stage", "rule (under build/)", "wall", "CPU", "start")]
     small = {}
     for st, rel, w, c, s in sorted(rows, key=lambda r: (-r[3], r[1])):
         if w >= 20 or c >= 20:
-            lines.append("%-24s %-58s %8.1f %8.1f %6.1f" % (st, rel, w, c, s / 60))
+            lines.append("%-28s %-58s %8.1f %8.1f %6.1f" % (st, rel, w, c, s / 60))
         else:
             g = small.setdefault(st, [0, 0.0, 0.0])
             g[0] += 1
             g[1] += w
             g[2] += c
     for st, (n, w, c) in sorted(small.items(), key=lambda kv: -kv[1][2]):
-        lines.append("%-24s %-58s %8.1f %8.1f %6s" % (st, "(%d shorter rules)" % n, w, c, ""))
+        lines.append("%-28s %-58s %8.1f %8.1f %6s" % (st, "(%d shorter rules)" % n, w, c, ""))
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out, "w") as f:
         f.write("\n".join(lines) + "\n")
