@@ -12,6 +12,10 @@ TIMES   := $(B)/times/rules.tsv
 LIB     := us_hs333
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+# a pya script run in KLayout's standalone Python module (scripts/kpy.py,
+# PYTHON_EXE): the same script as `klayout -b -r`, without the
+# application's start (3 s of CPU each here against 0.2 s)
+KL      := $(or $(PYTHON_EXE),python3) $(ROOT)/scripts/kpy.py
 # the files `package require us` loads (us/us.tcl) that paint and write a
 # cell: a cell depends on these.  The package also loads the characterizer
 # and the Liberty writer (us/char.tcl and what it sources, for us::char and
@@ -76,7 +80,7 @@ $(B)/cells/%/.specify: $(B)/char/tt/%.tbl scripts/specify.tcl us/views.tcl us/li
 # a picture of each layout for the docs (build/png/, not committed)
 $(B)/png/%.png: $(B)/cells/%/.done scripts/png.py
 	@mkdir -p $(dir $@)
-	klayout -zz -r scripts/png.py -rd gds=$(B)/gds/$*.gds -rd png=$@ \
+	$(KL) scripts/png.py -rd gds=$(B)/gds/$*.gds -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp >/dev/null 2>&1
 
 # Liberty from ngspice on the extracted cells: one characterization per cell

@@ -20,6 +20,11 @@ fi
 if [ -z "$FLOW_HOME" ] || [ ! -f "$FLOW_HOME/Makefile" ] || [ ! -d "$FLOW_HOME/platforms/sky130hs" ]; then
   echo "ERROR: FLOW_HOME is not set or is not OpenROAD-flow-scripts with the sky130hs platform (FLOW_HOME='$FLOW_HOME')"; exit 1
 fi
+# KLayout's standalone Python module: the checks' pya scripts run in it
+# (scripts/kpy.py), PYTHON_EXE naming the interpreter that has it
+if [ -z "$PYTHON_EXE" ] || ! "$PYTHON_EXE" -c 'import klayout.db, klayout.lay' 2>/dev/null; then
+  echo "ERROR: PYTHON_EXE is not set or has no klayout module (the PyPI package klayout; PYTHON_EXE='$PYTHON_EXE')"; exit 1
+fi
 # the storage-cell benches load ngspice as a shared library
 python3 -c 'import ctypes, ctypes.util, sys; ctypes.CDLL(ctypes.util.find_library("ngspice") or "libngspice.so.0")' 2>/dev/null \
   || { echo "ERROR: libngspice (ngspice's shared library) not found"; exit 1; }

@@ -1,5 +1,6 @@
 # PNG of a cell's layout for the docs, made by the build into build/png/.
-# klayout -zz -r scripts/png.py -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp] [-rd size=WxH]
+# $PYTHON_EXE scripts/kpy.py scripts/png.py -rd gds=IN.gds -rd png=OUT.png [-rd lyp=LAYERS.lyp] [-rd size=WxH]
+# (or klayout -zz -r scripts/png.py ...: the same script in the application)
 import pya
 
 view = pya.LayoutView()

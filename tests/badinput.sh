@@ -37,6 +37,8 @@ envtry pdk      "PDK_ROOT is not set"                 PDK_ROOT=
 envtry nokit    "process kit 'nokit' is not supported" PDK=nokit
 envtry nokitdir "PDK_ROOT is not set or has no sky130A" PDK_ROOT="$tmp/nokit"
 envtry flow     "FLOW_HOME is not set"                FLOW_HOME=
+envtry pyexe    "PYTHON_EXE is not set or has no klayout module" PYTHON_EXE=
+envtry pyexenok "PYTHON_EXE is not set or has no klayout module" PYTHON_EXE="$(command -v false)"
 # a cell built through make with the wrong kit: refused before Magic runs
 TARGET=$tmp/build/cells/us_hs333__inv_1/.done envtry nokitcell "process kit 'nokit' is not supported" PDK=nokit
 # each tool missing in turn: a bin folder of links to every other one

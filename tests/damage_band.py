@@ -1,5 +1,5 @@
 # Damaged copy for the side-band check, run as:
-#   klayout -b -r tests/damage_band.py -rd gds=IN.gds -rd cell=NAME -rd out=OUT.gds
+#   $PYTHON_EXE scripts/kpy.py tests/damage_band.py -rd gds=IN.gds -rd cell=NAME -rd out=OUT.gds
 # adds a met3 square mid-row at half the spec's met3 side band (limits lef
 # side_band met3) from the cell's left edge: inside the band whatever its width.
 import os

@@ -29,12 +29,14 @@ deck=$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 line=""; fail=0
 for g in "$@"; do
   g=$(realpath "$g"); top=$(basename "$g" .gds); rdb=${g%.gds}.lyrdb
+  # the strip runs in the deck's own KLayout process (-rm: before the
+  # deck), which saves a KLayout start (~3 s of CPU) per arrangement
+  pre=""
   if [ $strip = 1 ]; then
-    klayout -b -r "$here/strip_top.py" -rd inp="$g" -rd out="${g%.gds}.cells.gds" >/dev/null 2>&1
-    g=${g%.gds}.cells.gds
+    pre="-rm $here/strip_top.py"; inp=$g; g=${g%.gds}.cells.gds; rm -f "$g"
   fi
   rm -f "$rdb"
-  klayout -b -r "$deck" -rd input="$g" -rd top_cell="$top" -rd report="$rdb" \
+  klayout -b $pre -r "$deck" -rd inp="${inp:-}" -rd out="$g" -rd input="$g" -rd top_cell="$top" -rd report="$rdb" \
     -rd feol=1 -rd beol=1 -rd offgrid=1 -rd floating_met=0 -rd thr=2 >"${g%.gds}.klayout.log" 2>&1
   [ -f "$rdb" ] || { echo "FAIL $top: no report (see ${g%.gds}.klayout.log)" >"$res"; exit 1; }
   n=$(python3 "$here/lyrdb_count.py" "$rdb")

@@ -1,4 +1,5 @@
-# LEF check, run as: klayout -b -r tests/lefcheck.py -rd lef=X.lef -rd gds=X.gds -rd cell=NAME -rd result=R
+# LEF check, run as: $PYTHON_EXE scripts/kpy.py tests/lefcheck.py -rd lef=X.lef -rd gds=X.gds -rd cell=NAME -rd result=R
+# (scripts/kpy.py: KLayout's Python module; klayout -b -r runs the same script)
 # Every RECT of every PIN on a routing layer (li1, met1) must lie inside the
 # layout's shapes on that layer, inside the very shape (connected region)
 # that carries the pin's label: every rect on a shape, and for every pin at

@@ -89,7 +89,7 @@ FIGURES += $(B)/figures/regbank.txt
 # a picture of each macro's layout (build/png/), as wide as the macro is
 $(foreach m,$(MNAMES),$(B)/png/$(m).png): $(B)/png/%.png: $(B)/macros/%/.done scripts/png.py
 	@mkdir -p $(dir $@)
-	klayout -zz -r scripts/png.py -rd gds=$(B)/gds/$*.gds -rd png=$@ -rd size=$$(awk '/^width_um/{w=$$2} /^height_um/{h=$$2} END{printf "%dx%d", 1600, 1600*h/w+40}' $(B)/macros/$*/$*.figures) \
+	$(KL) scripts/png.py -rd gds=$(B)/gds/$*.gds -rd png=$@ -rd size=$$(awk '/^width_um/{w=$$2} /^height_um/{h=$$2} END{printf "%dx%d", 1600, 1600*h/w+40}' $(B)/macros/$*/$*.figures) \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp >/dev/null 2>&1
 all: $(foreach m,$(MNAMES),$(B)/png/$(m).png)
 

@@ -3,7 +3,6 @@
 T      := $(B)/test
 TAPN   := $(LIB)__tap_1
 STAMPN  = $(B)/cells/$(1)/.done
-KL     := klayout -b -r
 # the spec's readers each check loads (Tcl, shell, Python), and what the
 # painter's side bands (scripts/figure.tcl) are derived from
 SPECTCL := us/spec.tcl

@@ -1,7 +1,8 @@
 # XOR originality check: proves a cell of ours is not a copy of a kit cell.
 #
-#   klayout -b -r tests/xor.py -rd cell=NAME -rd gds=FILE.gds -rd result=OUT.txt
-#   klayout -b -r tests/xor.py -rd selftest=1 -rd result=OUT.txt
+#   $PYTHON_EXE scripts/kpy.py tests/xor.py -rd cell=NAME -rd gds=FILE.gds -rd result=OUT.txt
+#   $PYTHON_EXE scripts/kpy.py tests/xor.py -rd selftest=1 -rd result=OUT.txt
+#   (scripts/kpy.py: KLayout's Python module; klayout -b -r runs the same script)
 #
 # Our cell is compared against every cell of the kit GDS
 # ($FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds) that has the same

@@ -99,13 +99,13 @@ namespace eval us {
         # steps at Q's edges: a 10 ps floor moved msdff_1's tt Q transitions
         # by 4.6 %, 20 ps by 20 %.)
         ff_tmax_min 0.005
-        # the cells' setup/hold runs: 10 ps moved no entry of msdff_1 and
+        # the setup/hold runs (cells and macros): 10 ps moved no entry of msdff_1 and
         # dice_tspc_1 (tt) by more than 1.5 ps (dice_tspc_1's hold of 1:
         # -0.1518 -> -0.1508 ns).  (A 20 ps floor was 3x faster and moved
         # msdff_1's by <= 5 ps, but put dice_tspc_1's tt hold of 1 at -0.158
         # ns, where libcheck's 2 ps bench captures 0.)
         ff_cons_tmax_min 0.01
-        # the cells' setup/hold bisection starts +-ff_bracket ns about the
+        # the setup/hold bisection (cells and macros) starts +-ff_bracket ns about the
         # value the entries found so far predict, doubled outward until
         # bracketed (at most +-W/2, as without a guess): 216-221 runs instead
         # of 266 per flip-flop and corner, the same ff_bisect_tol

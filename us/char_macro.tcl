@@ -400,14 +400,16 @@ proc us::ch::run_macro {name corner} {
             }
             set insm [median $ins]
             set c [expr {$cload + $cwq}]
-            set tmax [expr {max([cfg ff_tmax_min], [lindex [dict get $FT rise_transition] $ic [lsearch -exact -real $loads $cload]] / [cfg tmax_div])}]
+            # the cells' constraint settings (us/char_ff.tcl's run_ff): the
+            # runs' step floor and the bisection bracketed about the
+            # entries found so far
+            set tmax [expr {max([cfg ff_cons_tmax_min], [lindex [dict get $FT rise_transition] $ic [lsearch -exact -real $loads $cload]] / [cfg tmax_div])}]
             foreach key {setup_rise setup_fall hold_rise hold_fall} { set cr($key) {} }
             foreach ds $ci {
                 set W [expr {[ff_window $bench $c] + 2 * $ds / ([cfg th_hi] - [cfg th_lo])}]
-                lappend cr(setup_rise) [ff_constraint $bench $trm($ic) $ds $c $W 1 setup $tmax $insm]
-                lappend cr(setup_fall) [ff_constraint $bench $trm($ic) $ds $c $W 0 setup $tmax $insm]
-                lappend cr(hold_rise)  [ff_constraint $bench $trm($ic) $ds $c $W 0 hold $tmax $insm]
-                lappend cr(hold_fall)  [ff_constraint $bench $trm($ic) $ds $c $W 1 hold $tmax $insm]
+                foreach {key v mode} {setup_rise 1 setup setup_fall 0 setup hold_rise 0 hold hold_fall 1 hold} {
+                    lappend cr($key) [ff_constraint $bench $trm($ic) $ds $c $W $v $mode $tmax $insm [cons_guess $cons($key) $cr($key)]]
+                }
             }
             foreach key {setup_rise setup_fall hold_rise hold_fall} { lappend cons($key) $cr($key) }
         }

@@ -80,8 +80,12 @@ an unknown template, cell, macro or drive (`us::cell inv 3` →
 `us::cell: inv has no drive '3' (drives: 1, 2, 4, 8, 12, 16)`), a corner
 the spec has no models for (`us::char inv_1 -corners nocorner` →
 `us::char: unknown corner 'nocorner' (known: tt, ss)`), a malformed `-load`,
-a cell or macro not yet built.  `tests/console.sh` types the three commands
-and the bad input into Magic's console in `make test`.
+a cell or macro not yet built.  `tests/console.sh` types the commands and
+the bad input into Magic's console in `make test` (scripts/console.sh types
+lines into Magic's standard input).  The build itself makes dice_tspc_1's
+tables by typing `us::char dice_tspc -corners {tt ss} -load {inv_1 x5}` there
+(byte-identical to the batch characterization), and the console test judges
+that run's log rather than simulating the same command a second time.
 
 ## Cells
 
@@ -301,7 +305,9 @@ gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
     cells/         one folder per cell: .sch .sym .mag .lef .v
     macros/        one folder per macro: .mag .lef .v and .spice (its LVS netlist)
     scripts/       batch entry (cell.tcl), tech LEF and merged LEF writers, spec.tcl
-                   (the spec from the shell), check_env.sh (what the machine lacks)
+                   (the spec from the shell), check_env.sh (what the machine lacks),
+                   console.sh (lines typed into Magic's console), rule_time.sh (make's
+                   SHELL: each rule's wall and CPU seconds in make test)
     spec/          us_hs333.tcl: every limit and target, the corners, the block's SDC values
     tests/         the checks (tests.mk, lib.mk, ff.mk, family.mk, flow.mk drive them),
                    damage tests, benches; targets.tcl (the figures not yet met)
@@ -309,7 +315,8 @@ gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
     flow/          the OpenROAD-flow-scripts platform
     lib/           Liberty at tt and ss, the library's and the regbank's (committed copies of the build's)
     docs/          template drawing and notes
-    reports/       signoff.txt and targets.txt (committed copies of the last make test)
+    reports/       signoff.txt, targets.txt and times.txt (committed copies of the last
+                   make test; times.txt: each rule's wall and CPU seconds, by stage)
 
 ## Tool versions (as found on the machine the library is built and checked with)
 
@@ -318,8 +325,8 @@ gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
 | Magic | 8.3.629 |
 | netgen | 1.5.321 |
 | xschem | 3.4.7 |
-| ngspice | 45 (models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) |
-| KLayout | 0.30.8 |
+| ngspice | 45 (models: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`; each deck loads its corner's section of it, copied with absolute includes into the run's folder by `us::spec::models` / `spec.models`: ngspice reads every section of a library file it is given, 7-8 s of CPU a load here against 0.3 s for one section, with byte-identical results) |
+| KLayout | 0.30.8 (the kit's DRC deck); its standalone Python module 0.30.12 (`$PYTHON_EXE`, PyPI `klayout`) runs the checks' pya scripts (scripts/kpy.py: XOR, LEF check, pictures), the same results without the application's 3 s start |
 | Icarus Verilog | 13.0 (runs the Verilog models in the simulation check) |
 | OpenROAD / OpenROAD-flow-scripts | 26Q2 (the block flow) |
 | OpenSTA | 3.1.0 (Liberty check) |
