@@ -81,6 +81,8 @@ foreach d {drc lvs lef band sim xor bridge} {
     puts $o [format "  %-6s %s" $d $l]
 }
 puts $o "Bad input: [first $t/badinput.txt]"
+puts $o "Model sections: [first $t/models.txt]"
+if {![string match "PASS*" [first $t/models.txt]]} { set bad 1 }
 puts $o "Liberty: [first $t/lib_equal.txt]"
 if {![string match "PASS*" [first $t/lib_equal.txt]]} { set bad 1 }
 puts $o "Storage cells (tests/ff_hard.sh):"

@@ -130,6 +130,12 @@ $(D)/bridge.txt: $(D)/bridge/$(BUF8).pex.spice $(B)/cells/$(BUF8)/sch.spice $(ca
 DAMAGE := $(D)/drc.txt $(D)/lvs.txt $(D)/lef.txt $(D)/band.txt $(D)/sim.txt $(D)/xor.txt $(D)/bridge.txt
 RESULTS += $(DAMAGE)
 
+# the model section every deck loads (us::spec::models, spec.models): the
+# kit's lines for every corner, alike in Tcl and Python, bad sections refused
+$(T)/models.txt: tests/models_check.py us/spec.tcl $(SPECPY) $(call SPEC,kit) $(call SPEC,corners)
+	python3 tests/models_check.py $@ >/dev/null || { cat $@; exit 1; }
+RESULTS += $(T)/models.txt
+
 $(T)/badinput.txt: $(PKG) tests/badinput.sh scripts/cell.tcl scripts/check_env.sh $(call SPEC,kit)
 	@mkdir -p $(dir $@)
 	tests/badinput.sh $@ || { cat $@; exit 1; }

@@ -183,14 +183,7 @@ timing, power and strike, ss strike), and `tests/ff_report.py` writes the
 ratios the spec's flip-flop targets name (build/figures/ff.txt). The 18 jobs
 take about 330 s of CPU and dfxtp_1's 4 about 77 s; every bench runs ngspice single-threaded
 (`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
-cores were several times slower. The whole check from a clean clone, as CI
-runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): 46 min 19 s on 2
-cores, 329 checks (24 min 22 s before the regbank macros: the 64-bit
-macro's routing, about 4–6.5 min on one thread, its two functional
-simulations, about 4–6 min each, its characterization and independent
-re-simulation, about 5 min each per corner, and the console test, 5 min,
-are most of the difference); `make test` records its own time as the
-spec's figure when it starts from a clean build on 2 cores.
+cores were several times slower. The whole check's time: [below](#the-time-of-make-test).
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
 the comparison only), runs all four through the functional bench
 ([reports/ff_vs_dfxtp.txt](reports/ff_vs_dfxtp.txt)) and through the same
@@ -291,6 +284,52 @@ extraction, and the Liberty's clock energy and leakage are judged against
 it within the same tolerance, with their failing cases
 (tests/macro_lib_power.py). The datasheet [docs/datasheet_regbank_64x8.md](docs/datasheet_regbank_64x8.md)
 gives these figures at tt and ss beside sky130_fd_sc_hs__dfxtp_1.
+
+## The time of make test
+
+Every recipe line of `make test` runs through `scripts/rule_time.sh`
+(make's SHELL), which records its target's wall and CPU seconds;
+`tests/rule_times.py` sums them by rule and by stage (cells,
+characterization, cell checks, Liberty checks, flip-flop benches, console,
+macro build, sims, characterization, re-simulation and power, checks,
+block flow and checks) into [reports/times.txt](reports/times.txt), which
+names its run (commit, jobs, host, the cores it could use).  `make test`
+also records its own time as the spec's `test_time` figure when it starts
+from a clean build on 2 cores.
+
+@TIMES@
+
+What makes it cheaper than it was, each shown to leave every verdict and
+committed figure as it was (or inside the spec's tolerances, as said):
+
+- **One model section per deck.** ngspice reads every section of a
+  library file it is given: `.lib sky130.lib.spice tt` cost 7-8 s of CPU
+  per ngspice start here, most of a small cell's characterization or
+  simulation.  Each deck now loads its corner's section alone, copied with
+  absolute includes into the run's folder (`us::spec::models`,
+  `spec.models`): the same lines, 0.3 s, byte-identical results.
+- **The characterizer's steps** (us/char.tcl's `charcfg` says each with its
+  measured effect): the arc benches step at a twentieth of the output
+  transition from the second slew row on; a flat corner 10 ps before each
+  static-current sample ends the trapezoidal ringing that had put arc
+  energies up to 6.6 % off (against a 4x finer reference the new values
+  are within 0.6 %); the setup/hold runs (cells and the macro) at a 10 ps
+  step floor, their bisection bracketed about the entries already found,
+  at the same resolution.  Delays and transitions moved by at most 0.4 %,
+  setup/hold by at most 1.7 ps, energies by at most 6.5 % (the spec's
+  Liberty tolerance is 10 %); the Liberty check passes.
+- **The console's us::char** is the build's own characterization of
+  dice_tspc_1 typed in Magic (byte-identical to the batch one), judged
+  from its log, not run twice.
+- **The macro's functional bench**: the same coverage in 22 cycles instead
+  of 68 (each index bit and its complement instead of a walking one over
+  64 bits, and a lone 1 per column), the damaged netlist still caught.
+- **The macro's router**: D/Q on met1-met2 with 5 access points per pin and
+  each column's D pins from the flip-flops' side outward, 7 passes instead
+  of 33 (the same routed DEF on 1, 2 and 8 threads).
+- **KLayout's start** (3 s of CPU): the checks' pya scripts run in KLayout's
+  standalone Python module (scripts/kpy.py), and the DRC deck strips its
+  input in its own process.
 
 ## Layout of the repository
 
