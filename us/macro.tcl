@@ -446,10 +446,7 @@ proc us::mc::plan {p} {
             set xcen [expr {max($x0 + $ml + $half, min($xcen, $x0 + $P - $half))}]
             for {set r 0} {$r < $R} {incr r} {
                 set i [expr {$c * $R + $r}]
-                # D: row 0 on the flip-flops' side, the farthest row on the
-                # channel's far side: no D wire crosses another's way in
-                set k [expr {$pn eq "D" ? $R - 1 - $r : $r}]
-                set xp [track_x met2 [expr {$xcen + ($k - ($R - 1) / 2.0) * $step}]]
+                set xp [track_x met2 [expr {$xcen + ($r - ($R - 1) / 2.0) * $step}]]
                 lappend pins [list $pn\[$i\] [expr {$pn eq "D" ? "input" : "output"}] signal metal2 {*}[pinrect $xp 0 1]]
                 lappend nets [list $pn\[$i\] [list PIN $pn\[$i\]] [list ff_$i $pn]]
             }
@@ -686,13 +683,9 @@ proc us::mc::route {p plan dir} {
         puts $f "make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp"
     }
     puts $f "set_thread_count 1"
-    # met1-met2 only: met3 is the flip-flops' trunks (CLK's among them) and
-    # met4 the tree and straps, where a D/Q wire finds only shorts that the
-    # router takes many passes to undo; more access points per pin for the
-    # same reason
-    puts $f "set_routing_layers -signal met1-met2"
+    puts $f "set_routing_layers -signal met1-met4"
     puts $f "global_route"
-    puts $f "detailed_route -output_drc [file join $dir drc.rpt] -verbose 1 -min_access_points [fig access_points]"
+    puts $f "detailed_route -output_drc [file join $dir drc.rpt] -verbose 1"
     puts $f "write_def [file join $dir routed.def]"
     close $f
     file delete -force [file join $dir routed.def]

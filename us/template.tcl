@@ -66,7 +66,6 @@ namespace eval us {
             track_pitch   0.66
             pin_len       0.56
             pin_step      2
-            access_points 5
         }
     }
     variable T {}

@@ -224,11 +224,9 @@ from the parameters). The parameters are properties of the macro's cell.
   that a block's met5 strap lands a via4 on them; each rail has a
   met1–met4 stack inside the tap. The macro uses li1–met4; met5 is free.
 - **Routing.** OpenROAD's detailed router joins the D/Q pins to the
-  flip-flops on met1 and met2 on the fixed placement (one thread: the same
-  parameters give the same .mag), with the tree and supplies as
-  obstructions; Magic reads its DEF back (`def read`). Each column's D pins
-  run from the flip-flops' side (row 0) outward, so no D wire crosses
-  another's way in.
+  flip-flops on the fixed placement (one thread: the same parameters give
+  the same .mag), with the tree and supplies as obstructions; Magic reads
+  its DEF back (`def read`).
 
 `make test` signs off the product and a 16-bit variant (`-bits 16 -cols 4`,
 to show the generator is parametric) like a cell (tests/macro.mk): Magic DRC

@@ -141,7 +141,6 @@ beyond the flip-flop router's are in `us::mc::rule`, each with its rule name.
 | track_pitch | 0.66 | the root tree's met3 tracks: a via2 landing (0.33) plus met3.2, so two branches of one jog never come closer than met3.2 |
 | pin_len | 0.56 | met2 pins 0.14 wide (met2.1) reach met2.6's 0.0676 µm² at 0.49 µm |
 | pin_step | 2 | pins on every second met2 track: room beside each for the block's router |
-| access_points | 5 | ways into each flip-flop's D and Q the detailed router computes (`-min_access_points`): with more to choose from it clears the 8-row macro's shorts in fewer passes |
 
 The macro's height is its rows, the clock row and one row of margin (the
 pins' band below the first rail), so it sits on the row grid; its width is
