@@ -322,9 +322,6 @@ committed figure as it was (or inside the spec's tolerances, as said):
 - **The macro's functional bench**: the same coverage in 22 cycles instead
   of 68 (each index bit and its complement instead of a walking one over
   64 bits, and a lone 1 per column), the damaged netlist still caught.
-- **The macro's router**: D/Q on met1-met2 with 5 access points per pin and
-  each column's D pins from the flip-flops' side outward, 7 passes instead
-  of 33 (the same routed DEF on 1, 2 and 8 threads).
 - **KLayout's start** (3 s of CPU): the checks' pya scripts run in KLayout's
   standalone Python module (scripts/kpy.py), and the DRC deck strips its
   input in its own process.
