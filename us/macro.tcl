@@ -23,7 +23,8 @@
 # D[i]/Q[i] (i = column * rows + row) are met2 pins on the template's met2
 # tracks at the bottom edge; OpenROAD's detailed router joins them to the
 # flip-flops on this fixed placement, with the tree and supplies as
-# obstructions (us::mc::route), and Magic reads its DEF back.
+# obstructions, one column routed and its wires moved onto every column
+# (us::mc::route), and Magic reads its DEF back.
 
 namespace eval us::mc {}
 
@@ -436,17 +437,21 @@ proc us::mc::plan {p} {
     }
     # ---- D and Q pins at the bottom edge, on met2 tracks, the D pins of a
     # column about its channel, its Q pins about the flip-flops' Q
+    # column c's pins are column 0's moved by c pitches (the column pitch is
+    # whole met2 tracks), so that every column routes alike (us::mc::route)
     set qx [expr {[lindex [lindex [pinrects $ff Q met2] 0] 0] / 2.0 + [lindex [lindex [pinrects $ff Q met2] 0] 2] / 2.0}]
-    set step [expr {[fig pin_step] * [lindex [dict get [us::T tracks] met2] 1]}]
+    set m2p [lindex [dict get [us::T tracks] met2] 1]
+    if {abs($P / $m2p - round($P / $m2p)) > 1e-6} { error "us::macro regbank: the column pitch $P is not whole met2 tracks ($m2p)" }
+    set step [expr {[fig pin_step] * $m2p}]
     for {set c 0} {$c < $cols} {incr c} {
-        set x0 [expr {$ml + $c * $P}]
+        set x0 $ml
         # a group stays inside its column (and the macro)
         set half [expr {($R - 1) / 2.0 * $step + $step}]
         foreach {pn xcen} [list D [expr {$x0 + $wch / 2.0}] Q [expr {$x0 + $wch + $wt + $qx}]] {
             set xcen [expr {max($x0 + $ml + $half, min($xcen, $x0 + $P - $half))}]
             for {set r 0} {$r < $R} {incr r} {
                 set i [expr {$c * $R + $r}]
-                set xp [track_x met2 [expr {$xcen + ($r - ($R - 1) / 2.0) * $step}]]
+                set xp [us::g [expr {[track_x met2 [expr {$xcen + ($r - ($R - 1) / 2.0) * $step}]] + $c * $P}]]
                 lappend pins [list $pn\[$i\] [expr {$pn eq "D" ? "input" : "output"}] signal metal2 {*}[pinrect $xp 0 1]]
                 lappend nets [list $pn\[$i\] [list PIN $pn\[$i\]] [list ff_$i $pn]]
             }
@@ -461,6 +466,7 @@ proc us::mc::plan {p} {
         dict set seen $x1 $n
     }
     return [list insts $insts shapes $shapes pins $pins nets $nets w $W h $H rows $R cols $cols \
+                 pitch [us::g $P] col0 [us::g $ml] ycr $ycr \
                  ctree $ctree rtree [list segs $rsegs leaves $rleaves root $rroot] \
                  cells [list ff $ff cb $cb rb $rb tap $tap] leafpad $best]
 }
@@ -621,36 +627,57 @@ proc us::mc::deflayer {l} {
 proc us::mc::dbu {v} { return [expr {round($v * 1000)}] }
 
 # OpenROAD's detailed router on the fixed placement: the D/Q nets only; our
-# tree and supply shapes are routing obstructions.  Writes dir/in.def and
-# dir/route.tcl, runs OpenROAD (one thread: the same input gives the same
-# wires), returns the routed DEF.  A route with violations or opens is an
-# error naming the log.
-proc us::mc::route {p plan dir} {
-    set name [dict get $p name]
-    file mkdir $dir
-    set f [open [file join $dir in.def] w]
+# tree and supply shapes are routing obstructions.  The columns are alike
+# (cells, pins and column tree moved by the column pitch), so the router
+# routes one column, a tile of the macro's rows one column pitch wide, and
+# every column takes its wires moved by its pitches: each column's clock
+# net then sees the same D/Q wires (the skew between columns is the tree's
+# alone), and the router's work is one column's.  The tile's obstructions
+# are every column's shapes brought onto it (a wire of the tile clears them
+# in every column), the clock row is closed to it, and a strip of the
+# layer's spacing along its right edge keeps its wires apart from the next
+# column's.  Writes dir/tile.def, dir/route.tcl and dir/in.def (the whole
+# macro, unrouted), runs OpenROAD (one thread: the same input gives the same
+# wires), returns dir/routed.def, the whole macro with every column's wires.
+# A route with violations or opens is an error naming the log.
+proc us::mc::defwrite {file name die insts pins bl nets} {
+    set f [open $file w]
     puts $f "VERSION 5.8 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"\[\]\" ;\nDESIGN $name ;\nUNITS DISTANCE MICRONS 1000 ;"
-    puts $f "DIEAREA ( 0 0 ) ( [dbu [dict get $plan w]] [dbu [dict get $plan h]] ) ;"
-    set insts [dict get $plan insts]
+    lassign $die x1 y1 x2 y2
+    puts $f "DIEAREA ( [dbu $x1] [dbu $y1] ) ( [dbu $x2] [dbu $y2] ) ;"
     puts $f "COMPONENTS [llength $insts] ;"
     foreach i $insts {
         lassign $i n c x y o
         puts $f "- $n $c + FIXED ( [dbu $x] [dbu $y] ) $o ;"
     }
     puts $f "END COMPONENTS"
-    set rp [lsearch -all -inline -index 0 -regexp [dict get $plan pins] {^[DQ]\[}]
-    puts $f "PINS [llength $rp] ;"
-    foreach pn $rp {
+    puts $f "PINS [llength $pins] ;"
+    foreach pn $pins {
         lassign $pn n pdir use layer x1 y1 x2 y2
         set xc [expr {($x1 + $x2) / 2.0}]
         puts $f "- $n + NET $n + DIRECTION [string toupper $pdir] + USE [string toupper $use] + LAYER [deflayer $layer]\
                  ( [dbu [expr {$x1 - $xc}]] [dbu $y1] ) ( [dbu [expr {$x2 - $xc}]] [dbu $y2] ) + FIXED ( [dbu $xc] 0 ) N ;"
     }
     puts $f "END PINS"
-    set bl [lsearch -all -inline -regexp [dict get $plan shapes] {^\S+ metal[1-4] }]
-    # and the cells' own via1/via2: Magic cannot take a router's via that
-    # overlaps a cell's via in part (and the cut would not be square)
-    set h [us::T row_h]
+    puts $f "BLOCKAGES [llength $bl] ;"
+    foreach s $bl {
+        lassign $s net layer x1 y1 x2 y2
+        puts $f "- LAYER [deflayer $layer] RECT ( [dbu $x1] [dbu $y1] ) ( [dbu $x2] [dbu $y2] ) ;"
+    }
+    puts $f "END BLOCKAGES"
+    puts $f "NETS [llength $nets] ;"
+    foreach n $nets {
+        set conns [lmap c [lrange $n 1 end] { format "( %s %s )" {*}$c }]
+        puts $f "- [lindex $n 0] [join $conns { }] ;"
+    }
+    puts $f "END NETS\nEND DESIGN"
+    close $f
+}
+
+# the cells' own via1/via2 as obstructions: Magic cannot take a router's
+# via that overlaps a cell's via in part (and the cut would not be square)
+proc us::mc::inst_cuts {insts} {
+    set h [us::T row_h]; set bl {}
     foreach i $insts {
         lassign $i n c x y o
         foreach cut [cell_cuts $c] {
@@ -659,25 +686,88 @@ proc us::mc::route {p plan dir} {
             lappend bl [list - $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
         }
     }
-    puts $f "BLOCKAGES [llength $bl] ;"
-    foreach s $bl {
-        lassign $s net layer x1 y1 x2 y2
-        puts $f "- LAYER [deflayer $layer] RECT ( [dbu $x1] [dbu $y1] ) ( [dbu $x2] [dbu $y2] ) ;"
+    return $bl
+}
+
+# A routed DEF's wiring moved by dx (dbu): every point's x but RECT's
+# offsets, which are relative.
+proc us::mc::shift_wires {txt dx} {
+    set out {}; set inp 0; set pt {}; set rect 0
+    foreach t [regexp -all -inline {\S+} $txt] {
+        if {$t eq "("} { set inp 1; set pt {}; continue }
+        if {$t eq ")" && $inp} {
+            set inp 0
+            if {!$rect && [string is integer -strict [lindex $pt 0]]} { lset pt 0 [expr {[lindex $pt 0] + $dx}] }
+            set rect 0
+            lappend out ( {*}$pt )
+            continue
+        }
+        if {$inp} { lappend pt $t; continue }
+        set rect [expr {$t eq "RECT"}]
+        lappend out $t
     }
-    puts $f "END BLOCKAGES"
+    return [join $out " "]
+}
+
+proc us::mc::route {p plan dir} {
+    set name [dict get $p name]
+    file mkdir $dir
+    set W [dict get $plan w]; set H [dict get $plan h]
+    set P [dict get $plan pitch]; set x0 [dict get $plan col0]
+    set R [dict get $plan rows]; set C [dict get $plan cols]; set ycr [dict get $plan ycr]
+    set insts [dict get $plan insts]
+    set rp [lsearch -all -inline -index 0 -regexp [dict get $plan pins] {^[DQ]\[}]
     set nets [dict get $plan nets]
-    puts $f "NETS [llength $nets] ;"
-    foreach n $nets {
-        set conns [lmap c [lrange $n 1 end] { format "( %s %s )" {*}$c }]
-        puts $f "- [lindex $n 0] [join $conns { }] ;"
+    set sh [lsearch -all -inline -regexp [dict get $plan shapes] {^\S+ metal[1-4] }]
+    # the whole macro unrouted: routed.def is it with the wires
+    defwrite [file join $dir in.def] $name [list 0 0 $W $H] $insts $rp [concat $sh [inst_cuts $insts]] $nets
+    # the tile: column 0's cells below the clock row, its pins and nets
+    set x1 $x0; set x2 [expr {$x0 + $P}]
+    set ti [lmap i $insts {
+        lassign $i n c x y
+        if {$x < $x1 - 1e-6 || $x >= $x2 - 1e-6 || $y >= $ycr - 1e-6} continue
+        set i
+    }]
+    # every column's cells below the clock row are the tile's moved by its pitches
+    set tk {}
+    foreach i $ti { lassign $i n c x y o; dict set tk [list $c [us::g $x] [us::g $y] $o] 1 }
+    foreach i $insts {
+        lassign $i n c x y o
+        if {$y >= $ycr - 1e-6} continue
+        set k [expr {int(floor(($x - $x1 + 1e-6) / $P))}]
+        if {![dict exists $tk [list $c [us::g [expr {$x - $k * $P}]] [us::g $y] $o]]} { error "us::macro: $n is not a cell of column 0 moved by $k pitches" }
     }
-    puts $f "END NETS\nEND DESIGN"
-    close $f
+    set tp {}; set tn {}
+    foreach pn $rp n $nets {
+        if {![regexp {^([DQ])\[(\d+)\]$} [lindex $pn 0] -> pk i]} { error "us::macro: unexpected pin [lindex $pn 0]" }
+        set c [expr {$i / $R}]
+        # every column's pins are column 0's moved by its pitches
+        set pz [lindex [lsearch -exact -inline -index 0 $rp "$pk\[[expr {$i % $R}]\]"] 4]
+        if {abs([lindex $pn 4] - $pz - $c * $P) > 1e-6} { error "us::macro: pin [lindex $pn 0] is not its column-0 pin moved by $c pitches" }
+        if {$c == 0} { lappend tp $pn; lappend tn $n }
+    }
+    # obstructions: every column's shapes brought onto the tile, clipped
+    set tb {}
+    foreach s $sh {
+        lassign $s net layer a b cc d
+        for {set c 0} {$c < $C} {incr c} {
+            set ax [expr {max($a - $c * $P, $x1)}]; set cx [expr {min($cc - $c * $P, $x2)}]
+            set by $b; set dy [expr {min($d, $ycr)}]
+            if {$cx > $ax + 1e-6 && $dy > $by + 1e-6} {
+                set r [list - $layer [us::g $ax] [us::g $by] [us::g $cx] [us::g $dy]]
+                if {$r ni $tb} { lappend tb $r }
+            }
+        }
+    }
+    foreach {layer sp} [list metal1 [rule m1sp] metal2 [rule m2sp] metal3 [rule m3sp] metal4 [rule m4sp]] {
+        lappend tb [list - $layer $x1 $ycr $x2 $H] [list - $layer [us::g [expr {$x2 - $sp}]] 0 $x2 $ycr]
+    }
+    defwrite [file join $dir tile.def] ${name}_tile [list $x1 0 $x2 $H] $ti $tp [concat $tb [inst_cuts $ti]] $tn
     set b $::us::outdir
     set f [open [file join $dir route.tcl] w]
     puts $f "read_lef [file join $b lef [us::T lib]_tech.tlef]"
     foreach c [cells $p] { puts $f "read_lef [file join $b cells $c $c.lef]" }
-    puts $f "read_def [file join $dir in.def]"
+    puts $f "read_def [file join $dir tile.def]"
     foreach {layer t} [us::T tracks] {
         lassign $t xo xp yo yp
         puts $f "make_tracks $layer -x_offset $xo -x_pitch $xp -y_offset $yo -y_pitch $yp"
@@ -686,17 +776,43 @@ proc us::mc::route {p plan dir} {
     puts $f "set_routing_layers -signal met1-met4"
     puts $f "global_route"
     puts $f "detailed_route -output_drc [file join $dir drc.rpt] -verbose 1"
-    puts $f "write_def [file join $dir routed.def]"
+    puts $f "write_def [file join $dir tile_routed.def]"
     close $f
-    file delete -force [file join $dir routed.def]
+    file delete -force [file join $dir routed.def] [file join $dir tile_routed.def]
     if {[catch {exec openroad -no_init -exit [file join $dir route.tcl] > [file join $dir route.log] 2>@1} err]} {
         error "us::macro: OpenROAD's router failed (see [file join $dir route.log])"
     }
     set f [open [file join $dir route.log]]; set log [read $f]; close $f
     set viol [regexp -all -inline {Number of violations = (\d+)} $log]
-    if {![llength $viol] || [lindex $viol end] != 0 || ![file exists [file join $dir routed.def]]} {
+    if {![llength $viol] || [lindex $viol end] != 0 || ![file exists [file join $dir tile_routed.def]]} {
         error "us::macro: the router left [lindex $viol end] violations (see [file join $dir route.log])"
     }
+    # the tile's wires, net by net
+    set f [open [file join $dir tile_routed.def]]; set txt [read $f]; close $f
+    if {![regexp {\nNETS \d+ ;\n(.*)\nEND NETS} $txt -> nb]} { error "us::macro: no NETS in [file join $dir tile_routed.def]" }
+    set wires {}
+    foreach blk [regexp -all -inline {\-\s+[DQ]\[\d+\][^;]*;} $nb] {
+        regexp {^\-\s+([DQ])\[(\d+)\]} $blk -> pk r
+        if {![regexp {\+ ROUTED (.*) ;$} $blk -> w]} { error "us::macro: $pk\[$r\] of the tile is not routed" }
+        dict set wires $pk$r $w
+    }
+    set vias ""
+    regexp {\n(VIAS \d+ ;\n.*?\nEND VIAS)\n} $txt -> vias
+    # every column takes them moved by its pitches
+    set out {}
+    foreach n $nets {
+        regexp {^([DQ])\[(\d+)\]$} [lindex $n 0] -> pk i
+        set c [expr {$i / $R}]; set r [expr {$i % $R}]
+        if {![dict exists $wires $pk$r]} { error "us::macro: $pk\[$r\] of the tile has no wires" }
+        set conns [lmap cn [lrange $n 1 end] { format "( %s %s )" {*}$cn }]
+        lappend out "- [lindex $n 0] [join $conns { }] + USE SIGNAL\n  + ROUTED [shift_wires [dict get $wires $pk$r] [dbu [expr {$c * $P}]]] ;"
+    }
+    set f [open [file join $dir in.def]]; set txt [read $f]; close $f
+    set nt "NETS [llength $out] ;\n[join $out \n]\nEND NETS"
+    set k [string first "\nNETS " $txt]; set e [string first "END NETS" $txt]
+    set txt "[string range $txt 0 $k]$nt[string range $txt [expr {$e + 8}] end]"
+    if {$vias ne ""} { set k [string first "\nCOMPONENTS " $txt]; set txt "[string range $txt 0 $k]$vias\n[string range $txt [expr {$k + 1}] end]" }
+    set f [open [file join $dir routed.def] w]; puts -nonewline $f $txt; close $f
     return [file join $dir routed.def]
 }
 

@@ -226,7 +226,15 @@ from the parameters). The parameters are properties of the macro's cell.
 - **Routing.** OpenROAD's detailed router joins the D/Q pins to the
   flip-flops on the fixed placement (one thread: the same parameters give
   the same .mag), with the tree and supplies as obstructions; Magic reads
-  its DEF back (`def read`).
+  its DEF back (`def read`). The columns are alike (a column's cells, pins
+  and tree are column 0's moved by the column pitch), so the router routes
+  one column (its rows, the clock row closed, every column's tree and
+  supply shapes brought onto it, a strip of each layer's spacing on its
+  right edge) and every column takes those wires moved by its pitches:
+  each column's clock net sees the same D/Q wires, so the skew between
+  columns is the root tree's alone, and the router does one column's work
+  (64x8: 13 s of detailed routing in 6 passes, against 380 s in 33 for
+  the whole macro).
 
 `make test` signs off the product and a 16-bit variant (`-bits 16 -cols 4`,
 to show the generator is parametric) like a cell (tests/macro.mk): Magic DRC
