@@ -330,6 +330,13 @@ committed figure as it was (or inside the spec's tolerances, as said):
 - **The macro's functional bench**: the same coverage in 22 cycles instead
   of 68 (each index bit and its complement instead of a walking one over
   64 bits, and a lone 1 per column), the damaged netlist still caught.
+- **The macro's router** routes one column and gives every column its
+  wires moved by the column pitch (the columns are alike): 6 passes and
+  13 s instead of 33 and 380 s for 64x8, the same routed DEF on 1, 2 and 8
+  threads, and every column's clock net sees the same D/Q wires, so the
+  clock skew fell (2.9/3.7 to 2.4/3.0 ps at tt/ss).  (Routing the whole
+  macro on met1-met2 was as fast but put the skew past the spec's limit
+  at ss, and was left out.)
 - **KLayout's start** (3 s of CPU): the checks' pya scripts run in KLayout's
   standalone Python module (scripts/kpy.py), and the DRC deck strips its
   input in its own process.
