@@ -48,7 +48,9 @@ Runs: clock-to-Q is one transient of three CLK pulses (write 0, capture 1, captu
 window WIN0 (CLK high, then low), doubled until Q settles.  Setup and hold: one transient runs
 the first pulse (it writes !v) and pauses before the earliest data edge of the search; every
 trial continues it in a forked copy of this process (os.fork: ngspice's state is copied, only
-the D source and the rest of CLK are changed), so the first edge is simulated once per search.
+the D source and the rest of CLK are changed), so the first edge is simulated once per search;
+as the bracket narrows the paused run moves on to just before the earliest data edge left in
+it, so the stretch every later trial shares (for hold, the judged CLK edge) is simulated once.
 The relaxed trial (window WIN0) gives the relaxed clock-to-Q and how long Q takes to enter the
 capture band (S); the other trials keep CLK high 2 S + the data ramp, then let it fall, and end
 S later.  The boundary is bracketed (pass: the relaxed data edge, or for hold D leaving once Q
@@ -477,6 +479,38 @@ class Sim:
             return None
         return self.waves(tstop)
 
+    def advance(self, t):
+        """the paused run continued with its own sources to a time point before t (the stretch
+        every later trial shares, simulated once instead of in each of them).  It stops after a
+        count of time points ('stop after': a 'stop when time' sets a breakpoint there, which
+        cuts the step and the order and so changes every later trial), as many as fit before t
+        if each step doubles the last (the most the step control allows), capped at TMAX"""
+        tp, tstop = self.paused
+        ng = self.ng
+        t0 = time.process_time()
+        tv = ng.vec('time')
+        while len(tv) >= 2:
+            h, x, k = tv[-1] - tv[-2], tv[-1], 0
+            while True:
+                h = min(2 * h, TMAX)
+                if x + h > t:
+                    break
+                x, k = x + h, k + 1
+            if k == 0:
+                break
+            ng.cmd('stop after %d' % (len(tv) + k))
+            r = ng.cmd('resume')
+            ng.cmd('delete all')
+            ng.cmd(self.save)
+            if self.bad(r):
+                raise RuntimeError('ngspice: ' + ' | '.join(self.bad(r))[:300])
+            tv = ng.vec('time')
+            if tv[-1] >= tstop:
+                raise RuntimeError('ngspice did not pause before %g s' % t)
+        self.cpu += time.process_time() - t0
+        self.simtime += tv[-1] - tp
+        self.paused = (tv[-1], tstop)
+
     def option(self, reltol):
         self.ng.cmd('option reltol=%g' % reltol)
 
@@ -748,6 +782,11 @@ class Bench:
                 x = min(max(x, fail + 0.1 * wdt), pas - 0.1 * wdt)
             else:
                 x = (pas + fail) / 2
+            # every trial left has its data edge inside the bracket: the paused run moves on
+            # to just before the earliest (the first pause's margin), never past the trials'
+            # CLK fall; every trial's clock-to-Q and the results are unchanged (64x8 tt:
+            # ngspice's Newton iterations, setup 7638 -> 7060, hold 8206 -> 7059)
+            self.sim.advance(min(e2 - pas if mode == 'setup' else e2 + fail, tclk[7][0]) - dr - 0.02e-9)
             good, h, r = run(x)
             if good:
                 pas, hp, rp = x, h, r
@@ -759,6 +798,8 @@ class Bench:
                 if side == 'fail' and hp is not None:
                     hp /= 2
                 side = 'fail'
+        log.append('the last trials continued from %.3f ns (the pause moved on as the bracket narrowed)'
+                   % (self.sim.paused[0] * 1e9))
         meas = rp['tds'][0] if mode == 'setup' else rp['tds'][1]
         meas = None if meas is None else (-meas if mode == 'setup' else meas)
         return dict(value=pas, fail=fail, res=res(fail, pas), ref=cq0, cq=rp['cq'], lim=lim, W=W,
