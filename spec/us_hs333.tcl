@@ -142,9 +142,11 @@ limits {
         # ngspice on its extraction (the characterization's tree bench) and
         # in OpenSTA on its netlist, our cells' Liberty and the SPEF of its
         # wiring from the same extraction, at every corner, at the
-        # characterization's reference CLK transition.  Measured 2.9 / 3.7
-        # ps (tt / ss) in ngspice, 2.8 / 3.5 in OpenSTA: the columns' clock
-        # nets differ in capacitance (2.0-4.3 fF), not in drawn length
+        # characterization's reference CLK transition.  Measured 2.4 / 3.0
+        # ps (tt / ss) in ngspice and in OpenSTA (every column routed alike:
+        # the root tree's spread; 2.9 / 3.7 when each column's D/Q wires
+        # were routed on their own and the column clock nets differed in
+        # capacitance, 2.0-4.3 fF)
         skew_max 0.005
         # the two tools' insertion delays or skews differing by more than
         # this fraction are flagged in the report, which says why

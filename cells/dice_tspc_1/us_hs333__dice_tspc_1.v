@@ -23,8 +23,8 @@ module us_hs333__dice_tspc_1 (
   assign Q = q;
   specify
     (posedge CLK => (Q +: D)) = (0.278, 0.348);
-    $setup(D, posedge CLK, 0.276);
-    $hold(posedge CLK, D, 0.163);
+    $setup(D, posedge CLK, 0.277);
+    $hold(posedge CLK, D, 0.164);
   endspecify
 endmodule
 `default_nettype wire

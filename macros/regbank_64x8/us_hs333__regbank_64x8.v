@@ -20,8 +20,8 @@ module us_hs333__regbank_64x8 (
   always @(posedge CLK) q <= D;
   assign Q = q;
   specify
-    (posedge CLK *> (Q +: D)) = (0.912, 0.900);
-    $setuphold(posedge CLK, D, -0.303, 0.689);
+    (posedge CLK *> (Q +: D)) = (0.900, 0.894);
+    $setuphold(posedge CLK, D, -0.303, 0.687);
   endspecify
 endmodule
 `default_nettype wire

@@ -26,8 +26,8 @@ Sign-off (`make test`, tests/macro.mk):
 - Magic drc(full): PASS errors=0 (max 0)
 - KLayout deck: PASS us_hs333__regbank_64x8=0
 - netgen LVS: PASS devices=121 nets=780
-- ngspice tt: PASS tt 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 0.93 ns after CLK (walk1 cycle 36 Q[31])
-- ngspice ss: PASS ss 68 cycles x 64 Q checked (zeros ones checker checker_inv walk1), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 1.33 ns after CLK (walk1 cycle 36 Q[31])
+- ngspice tt: PASS tt 22 cycles x 64 Q checked (zeros ones addr walk1_cols), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 0.92 ns after CLK (walk1_cols cycle 20 Q[23])
+- ngspice ss: PASS ss 22 cycles x 64 Q checked (zeros ones addr walk1_cols), period 8 ns, Q judged from 2.40 ns after the edge, slowest Q edge 1.33 ns after CLK (walk1_cols cycle 20 Q[23])
 - pins: PASS pins: 131 pins (129 signal) 145 rects: on their tracks at the edges, width/area kept, free of OBS, equal to the layout's labelled pin shapes
 - LEF abstract: PASS lef: CLASS BLOCK, SIZE 269.760 x 33.300 = 562 sites x 10 rows, OBS over the inside on li1 met1 met2 met3 met4, pins reachable, layout inside SIZE
 
@@ -35,24 +35,24 @@ Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corn
 
 | figure | macro, tt | macro, ss | sky130_fd_sc_hs__dfxtp_1, tt | sky130_fd_sc_hs__dfxtp_1, ss |
 |---|---|---|---|---|
-| clock-to-Q rise / fall (CLK 0.15 ns, Q 0.007 pF) | 0.912 / 0.900 | 1.336 / 1.290 | 0.215 / 0.221 | 0.305 / 0.329 |
-| setup, D rise / fall (CLK and D 0.35 ns) | -0.543 / -0.303 | -0.729 / -0.439 | 0.044 / 0.100 | 0.088 / 0.176 |
-| hold, D rise / fall (CLK and D 0.35 ns) | 0.689 / 0.336 | 0.940 / 0.480 | -0.057 / -0.027 | -0.081 / -0.047 |
-| clock skew, ngspice / OpenSTA | 2.9 / 2.8 ps (insertion 0.472-0.475 / 0.469-0.472 ns) | 3.7 / 3.5 ps (insertion 0.644-0.648 / 0.638-0.641 ns) | - | - |
+| clock-to-Q rise / fall (CLK 0.15 ns, Q 0.007 pF) | 0.900 / 0.894 | 1.319 / 1.280 | 0.215 / 0.221 | 0.305 / 0.329 |
+| setup, D rise / fall (CLK and D 0.35 ns) | -0.543 / -0.303 | -0.729 / -0.438 | 0.044 / 0.100 | 0.088 / 0.176 |
+| hold, D rise / fall (CLK and D 0.35 ns) | 0.687 / 0.336 | 0.939 / 0.479 | -0.057 / -0.027 | -0.081 / -0.047 |
+| clock skew, ngspice / OpenSTA | 2.4 / 2.4 ps (insertion 0.472-0.475 / 0.469-0.471 ns) | 3.0 / 3.0 ps (insertion 0.644-0.647 / 0.637-0.640 ns) | - | - |
 | CLK pin capacitance | 2.83 fF | 2.80 fF | - | - |
 | clock energy per cycle, D held (CLK 0.15 ns) | 7.52 pJ (3.76 mW at 500 MHz) | 5.91 pJ (2.96 mW at 500 MHz) | - | - |
-| CLK min pulse width high / low (CLK 0.15 ns) | 0.490 / 0.505 | 0.591 / 0.651 | - | - |
+| CLK min pulse width high / low (CLK 0.15 ns) | 0.490 / 0.504 | 0.590 / 0.651 | - | - |
 | leakage | 116.0 nW | 534.4 nW | 0.3715 nW (x 64: 23.8 nW; kit Liberty) | - |
 
 Power at tt, 500 MHz (tests/benches/macro_power.py on the whole extracted macro: the clock buffers on a supply of their own; energy per cycle, pJ, and power): beside 64 x sky130_fd_sc_hs__dfxtp_1 on its power bench (tests/benches/ff_bench.py: no clock tree).
 
 | data activity | clock tree | flip-flops | data | macro total | 64 x sky130_fd_sc_hs__dfxtp_1 |
 |---|---|---|---|---|---|
-| 100 % | 4.488 pJ, 2244.0 uW | 15.799 pJ, 7899.7 uW | 0.679 pJ, 339.6 uW | 20.977 pJ, 10488.5 uW | 8.01 pJ, 4003 uW |
-| 50 % | 4.438 pJ, 2219.0 uW | 9.290 pJ, 4644.9 uW | 0.304 pJ, 152.2 uW | 14.043 pJ, 7021.3 uW | 6.04 pJ, 3018 uW |
-| 25 % | 4.404 pJ, 2202.1 uW | 6.237 pJ, 3118.6 uW | 0.142 pJ, 70.8 uW | 10.793 pJ, 5396.7 uW | 5.04 pJ, 2522 uW |
-| 12.5 % | 4.394 pJ, 2197.2 uW | 4.657 pJ, 2328.5 uW | 0.080 pJ, 39.8 uW | 9.141 pJ, 4570.7 uW | 4.55 pJ, 2275 uW |
+| 100 % | 4.486 pJ, 2243.2 uW | 15.821 pJ, 7910.6 uW | 0.725 pJ, 362.6 uW | 21.043 pJ, 10521.6 uW | 8.01 pJ, 4003 uW |
+| 50 % | 4.424 pJ, 2212.0 uW | 9.307 pJ, 4653.4 uW | 0.293 pJ, 146.6 uW | 14.034 pJ, 7017.2 uW | 6.04 pJ, 3018 uW |
+| 25 % | 4.408 pJ, 2204.1 uW | 6.232 pJ, 3115.8 uW | 0.141 pJ, 70.4 uW | 10.791 pJ, 5395.6 uW | 5.04 pJ, 2522 uW |
+| 12.5 % | 4.392 pJ, 2196.1 uW | 4.657 pJ, 2328.7 uW | 0.080 pJ, 40.2 uW | 9.140 pJ, 4570.2 uW | 4.55 pJ, 2275 uW |
 
-Leakage on the same bench (CLK low, settled): 117.48 nW (the Liberty's, composed from the cells': 116.0 nW).
+Leakage on the same bench (CLK low, settled): 117.46 nW (the Liberty's, composed from the cells': 116.0 nW).
 
 Clock skew: the tree's branches are equal as drawn; what differs between columns is the capacitance the extraction gives each column's clock net (2.0-4.3 fF, coupling included), so all flip-flops of a column see one arrival and the skew is the columns' spread. OpenSTA (our cells' Liberty, the SPEF of the same extraction) and ngspice agree on the insertion delay within about 1 %.
