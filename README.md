@@ -180,8 +180,8 @@ both stored values, both clock phases, to 1 %). A bench that does not converge
 or finds no setup/hold fails the test. The same benches run on the kit's
 dfxtp_1 (extracted from its GDS into build/kit for the comparison only: tt
 timing, power and strike, ss strike), and `tests/ff_report.py` writes the
-ratios the spec's flip-flop targets name (build/figures/ff.txt). The 18 jobs
-take about 330 s of CPU and dfxtp_1's 4 about 77 s; every bench runs ngspice single-threaded
+ratios the spec's flip-flop targets name (build/figures/ff.txt). Their CPU
+is the "flip-flop benches" stage of [reports/times.txt](reports/times.txt); every bench runs ngspice single-threaded
 (`set num_threads=1`), as two OpenMP threads per job under `make -j` on few
 cores were several times slower. The whole check's time: [below](#the-time-of-make-test).
 `make compare-ff` extracts the kit's dfxtp_1 from its GDS (into build/kit, for
@@ -269,8 +269,9 @@ capacitance, gives clock-to-Q, transition and energy, and bisects setup,
 hold and the shortest CLK pulses by the thesis's definition at the macro's
 pins (clock-to-Q from CLK to Q, the tree's arrival included, pushed to 1.2 ×
 its relaxed value); each bit then takes its own arrival and wires.
-Leakage is the sum of the cells'. A corner costs about 4–6 min of one core
-(the tree transient is most of it).
+Leakage is the sum of the cells'. A corner is one make job of one core
+(its CPU: the "macro characterization" rows of
+[reports/times.txt](reports/times.txt); the tree transient is about half).
 
 In `make test` (tests/macro.mk): the committed Liberty equals the
 regenerated one; OpenSTA reads both corners without a warning and times
@@ -303,7 +304,19 @@ names its run (commit, jobs, host, the cores it could use).  `make test`
 also records its own time as the spec's `test_time` figure when it starts
 from a clean build on 2 cores.
 
-@TIMES@
+The last clean run, as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash
+.ci/run`, commit d328899, on 2 cores of an 8-core AMD EPYC at 2.2 GHz whose
+other 6 cores ran a second clean run for its first half): **33.9 min and
+67.4 CPU-minutes on 2 cores, 331 checks**; the same commit on 6 cores
+(`taskset -c 2-7`) alongside it: 17.4 min.  The commit before this work
+(907a8a0, the same host and command): 85.4 min and 169.1 CPU-minutes.
+The spec's `test_time` target is 30 min, a row of the figures not yet met.
+The run uses its 2 cores all the time (67.4 CPU-minutes in 33.9 min), so
+its time is its CPU: the characterization of the cells (15.1 min, of which
+the flip-flops' 8.5), the macro's whole-extraction benches (its
+re-simulation and power bench 12.7, characterization 9.4, functional sims
+5.1), the flip-flop benches (8.5) and the cell checks (5.7) are most of it
+([reports/times.txt](reports/times.txt) has every rule).
 
 What makes it cheaper than it was, each shown to leave every verdict and
 committed figure as it was (or inside the spec's tolerances, as said):
