@@ -347,12 +347,17 @@ committed figure as it was (or inside the spec's tolerances, as said):
   wires moved by the column pitch (the columns are alike): 6 passes and
   13 s instead of 33 and 380 s for 64x8, the same routed DEF on 1, 2 and 8
   threads, and every column's clock net sees the same D/Q wires, so the
-  clock skew fell (2.9/3.7 to 2.4/3.0 ps at tt/ss).  (Routing the whole
-  macro on met1-met2 was as fast but put the skew past the spec's limit
-  at ss, and was left out.)
+  clock skew fell (2.9/3.7 to 2.4/3.0 ps at tt/ss).  This one changes
+  the product: 26 of the 128 D pins of 64x8 sit one met2 track over (on
+  column 0's places), and its figures moved with its wires (clock-to-Q
+  -1.3 %, data energy at 100 % activity +6.8 %: the datasheet).  (Routing
+  the whole macro on met1-met2 was as fast but put the skew past the
+  spec's limit at ss, and was left out.)
 - **KLayout's start** (3 s of CPU): the checks' pya scripts run in KLayout's
   standalone Python module (scripts/kpy.py), and the DRC deck strips its
-  input in its own process.
+  input in its own process.  (The XOR distance of 5 cells to their
+  nearest kit cell moved in its fourth decimal, e.g. 4.2950 to 4.2951
+  µm², with the module's version; every verdict is as before.)
 
 ## Layout of the repository
 
