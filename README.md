@@ -308,7 +308,8 @@ The last clean run, as CI runs it (`HOME=$(mktemp -d) taskset -c 0,1 bash
 .ci/run`, commit d328899, on 2 cores of an 8-core AMD EPYC at 2.2 GHz whose
 other 6 cores ran a second clean run for its first half): **33.9 min and
 67.4 CPU-minutes on 2 cores, 331 checks**; the same commit on 6 cores
-(`taskset -c 2-7`) alongside it: 17.4 min.  The commit before this work
+(`taskset -c 2-7`) alongside it: 17.4 min; on all 8 cores alone (commit
+ecbe4cf): 14.9 min.  The commit before this work
 (907a8a0, the same host and command): 85.4 min and 169.1 CPU-minutes.
 The spec's `test_time` target is 30 min, a row of the figures not yet met.
 The run uses its 2 cores all the time (67.4 CPU-minutes in 33.9 min), so
