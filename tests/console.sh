@@ -123,7 +123,9 @@ if [ "$(cat "$b/char/console_char.tcl" 2>/dev/null)" != "$cmd" ]; then fail="$fa
 else
   files=$(done_of "$b/char/console_char.log" char)
   want=$(for c in $corners; do printf '%s ' "$b/char/$c/${L}__dice_tspc_1.tbl"; done)
-  if [ -z "$files" ]; then fail="$fail char:$(grep -m1 '^ERROR char' "$b/char/console_char.log" 2>/dev/null | cut -c1-100 | tr ' ' _)"
+  if [ -z "$files" ]; then
+    e=$(grep -m1 '^ERROR char' "$b/char/console_char.log" 2>/dev/null | cut -c1-100 | tr ' ' _)
+    fail="$fail char:${e:-no-DONE-line-in-console_char.log}"
   elif [ "$files" != "${want% }" ]; then fail="$fail char:returned-$(echo $files | tr ' ' ,)"
   else
     cok=1
