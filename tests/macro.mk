@@ -180,7 +180,7 @@ endef
 $(foreach m,$(MNAMES),$(eval $(call MACRO_STA,$(m))))
 MSTA_RESULTS := $(foreach m,$(MNAMES),$(T)/$(m)/spef.txt $(foreach c,$(CORNERS),$(T)/$(m)/sta_skew_$(c).txt))
 RESULTS += $(MSTA_RESULTS)
-# the product's own Liberty (<lib>__<product>__<corner lib>.lib, the lead's)
+# the product's own Liberty (<lib>__<product>__<corner lib>.lib)
 # read by OpenSTA with the case tests/cases/regbank_sta (buffers in and out,
 # its SDC the spec's block_sdc): in -> D and CLK -> Q -> out setup and hold
 # slack of every bit, no warning, no unconstrained path

@@ -77,7 +77,7 @@ proc timing_section {build n kit kita} {
     }
     set slew [lindex $slews $i]; set load [lindex $loads $j]; set cs [lindex $ci $m]
     set d {}
-    lappend d "Timing and power, from the product's Liberty (\`lib/${n}__<corner>.lib\`: the extracted clock tree in ngspice composed with [string map {us_hs333__ {}} [dict get $T flop]]'s characterization, us/char_macro.tcl; proven against the whole extracted macro by tests/benches/macro_timing.py), worst bit, ns unless marked. Beside: $kit on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's."
+    lappend d "Timing and power, from the product's Liberty (\`lib/${n}__<corner>.lib\`: the extracted clock tree in ngspice composed with [string map {us_hs333__ {}} [dict get $T flop]]'s characterization, us/char_macro.tcl; checked against the whole extracted macro at seeded points by tests/benches/macro_timing.py (per corner one clock-to-Q grid point with its transitions and one setup and one hold entry, within the spec's limits liberty tol; the other entries are not re-simulated)), worst bit, ns unless marked. Beside: $kit on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's."
     lappend d ""
     lappend d "| figure | [join [lmap c $corners {string cat "macro, " $c}] { | }] | [join [lmap c $corners {string cat "$kit, " $c}] { | }] |"
     lappend d "|---|[string repeat ---| [expr {2 * [llength $corners]}]]"

@@ -82,6 +82,8 @@ foreach d {drc lvs lef band sim xor bridge} {
 }
 puts $o "Bad input: [first $t/badinput.txt]"
 puts $o "Model sections: [first $t/models.txt]"
+puts $o "Rule times: [first $t/rule_times.txt]"
+if {![string match "PASS*" [first $t/rule_times.txt]]} { set bad 1 }
 if {![string match "PASS*" [first $t/models.txt]]} { set bad 1 }
 puts $o "Liberty: [first $t/lib_equal.txt]"
 if {![string match "PASS*" [first $t/lib_equal.txt]]} { set bad 1 }

@@ -51,7 +51,7 @@ $(T)/$(1)/lef.txt: $(call STAMPN,$(1)) tests/lefcheck.py $(BANDFIG) $(LEFSPEC)
 endef
 $(foreach n,$(NAMES) $(FNAMES),$(eval $(call CELL_TESTS,$(n))))
 
-# tie LVS: cells with devices in their own array; the tap cell is proven by
+# tie LVS: cells with devices in their own array; the tap cell is checked by
 # inv_1's array (its bodies reach the rails only through the taps)
 define TIE_TEST
 $(T)/$(1)/tie.txt: $(T)/$(2)/drc_magic.txt $(B)/cells/$(2)/sch.spice tests/tie_lvs.sh tests/lvs.sh $(LVSSPEC)
@@ -135,6 +135,13 @@ RESULTS += $(DAMAGE)
 $(T)/models.txt: tests/models_check.py us/spec.tcl $(SPECPY) $(call SPEC,kit) $(call SPEC,corners)
 	python3 tests/models_check.py $@ >/dev/null || { cat $@; exit 1; }
 RESULTS += $(T)/models.txt
+
+# the per-rule time table's arithmetic (tests/rule_times.py): a rule's wall
+# and CPU in both orders of its lines, a garbled line and no file refused
+$(T)/rule_times.txt: tests/rule_times_check.py tests/rule_times.py
+	@mkdir -p $(dir $@)
+	python3 tests/rule_times_check.py $@ >/dev/null || { cat $@; exit 1; }
+RESULTS += $(T)/rule_times.txt
 
 $(T)/badinput.txt: $(PKG) tests/badinput.sh scripts/cell.tcl scripts/check_env.sh $(call SPEC,kit)
 	@mkdir -p $(dir $@)

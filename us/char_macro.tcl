@@ -39,8 +39,9 @@
 #     the flip-flop's; leakage = the sum over the macro's instances of each
 #     cell's characterized leakage (flip-flops: the mean of their states;
 #     clock buffers: input low, CLK being low).
-# The composition is proven against the whole extracted macro, with a deck
-# of its own, in make test (tests/benches/macro_timing.py).
+# make test checks the composition against the whole extracted macro with
+# a deck of its own (tests/benches/macro_timing.py) at seeded points: per
+# corner one clock-to-Q grid point, one setup and one hold entry.
 
 namespace eval us::ch {}
 

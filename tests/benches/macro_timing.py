@@ -305,7 +305,7 @@ class Liberty:
             if not idx:
                 raise ValueError('%s: pin %s %s: no index_%s' % (self.path, pin, kind, k))
             var = tpl.attrs.get('variable_' + k) if tpl else None
-            # the brief's defaults when the template names no variable: delay tables CLK
+            # the Liberty's usual axes when the template names no variable: delay tables CLK
             # transition x Q load, constraint tables CLK transition x D transition
             var = var or {('1', False): 'input_net_transition', ('2', False): 'total_output_net_capacitance',
                           ('1', True): 'related_pin_transition', ('2', True): 'constrained_pin_transition'}[

@@ -300,7 +300,9 @@ Every recipe line of `make test` runs through `scripts/rule_time.sh`
 characterization, cell checks, Liberty checks, flip-flop benches, console,
 macro build, sims, characterization, re-simulation and power, checks,
 block flow and checks) into [reports/times.txt](reports/times.txt), which
-names its run (commit, jobs, host, the cores it could use).  `make test`
+names its run (commit, jobs, host, the cores it could use);
+`tests/rule_times_check.py` checks its arithmetic in `make test` (a rule's
+wall and CPU in both orders of its lines, a garbled line refused).  `make test`
 also records its own time as the spec's `test_time` figure when it starts
 from a clean build on 2 cores.
 

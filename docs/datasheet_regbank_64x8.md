@@ -31,7 +31,7 @@ Sign-off (`make test`, tests/macro.mk):
 - pins: PASS pins: 131 pins (129 signal) 145 rects: on their tracks at the edges, width/area kept, free of OBS, equal to the layout's labelled pin shapes
 - LEF abstract: PASS lef: CLASS BLOCK, SIZE 269.760 x 33.300 = 562 sites x 10 rows, OBS over the inside on li1 met1 met2 met3 met4, pins reachable, layout inside SIZE
 
-Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corner>.lib`: the extracted clock tree in ngspice composed with dice_tspc_1's characterization, us/char_macro.tcl; proven against the whole extracted macro by tests/benches/macro_timing.py), worst bit, ns unless marked. Beside: sky130_fd_sc_hs__dfxtp_1 on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's.
+Timing and power, from the product's Liberty (`lib/us_hs333__regbank_64x8__<corner>.lib`: the extracted clock tree in ngspice composed with dice_tspc_1's characterization, us/char_macro.tcl; checked against the whole extracted macro at seeded points by tests/benches/macro_timing.py (per corner one clock-to-Q grid point with its transitions and one setup and one hold entry, within the spec's limits liberty tol; the other entries are not re-simulated)), worst bit, ns unless marked. Beside: sky130_fd_sc_hs__dfxtp_1 on our flip-flop benches (tests/benches/ff_bench.py on its extraction: CLK and D through inverters, Q on five inv_1; setup/hold by the same push-out definition), one flip-flop: a register of 64 of them has the same figures plus its clock tree's.
 
 | figure | macro, tt | macro, ss | sky130_fd_sc_hs__dfxtp_1, tt | sky130_fd_sc_hs__dfxtp_1, ss |
 |---|---|---|---|---|
